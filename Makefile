@@ -1,0 +1,47 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+GENERATED := model/branches.csv cells/warlet_caps.spice cells/warlet_int1.spice cells/warlet_int2.spice \
+	cells/warlet_int3.spice cells/warlet_core.spice benches/response.tones benches/response_stimulus.inc \
+	benches/hd3.tones benches/hd3_stimulus.inc
+
+.PHONY: all build check-generated test pytest signoff response clean
+
+all: build response
+
+# GENERATED SOURCES
+build: model/branches.csv cells/warlet_core.spice benches/response.tones
+
+model/branches.csv: model/coefficients.py
+	$(PYTHON) model/coefficients.py --table $@
+
+cells/warlet_core.spice cells/warlet_caps.spice cells/warlet_int1.spice cells/warlet_int2.spice cells/warlet_int3.spice &: cells/ladder.py model/branches.csv
+	$(PYTHON) cells/ladder.py
+
+benches/response.tones benches/response_stimulus.inc benches/hd3.tones benches/hd3_stimulus.inc &: benches/stimulus.py model/tones.py
+	$(PYTHON) benches/stimulus.py
+
+# Regenerates every committed generated file from its generator and fails if any differs.
+check-generated:
+	$(PYTHON) model/coefficients.py --table model/branches.csv
+	$(PYTHON) cells/ladder.py
+	$(PYTHON) benches/stimulus.py
+	git diff --exit-code -- $(GENERATED)
+
+# MAIN JOB: the whole filter at the typical corner
+response: build
+	signoff sim signoff/warlet.toml response --corner tt
+
+# TESTS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: check-generated pytest signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,19 @@
+Warlet hd3: 100 kHz at 1 Vpp differential through the whole filter
+.include ../cells/warlet_core.spice
+.include ../cells/warlet_int1.spice
+.include ../cells/warlet_int2.spice
+.include ../cells/warlet_int3.spice
+.include harness.inc
+.include hd3_stimulus.inc
+.param vdd=1.8
+
+* 12 us to settle, then two periods of the tone (160 clock periods)
+.tran 2.5n 32.2u
+
+.control
+save v(smp) v(adcp) v(adcn)
+run
+let vout = v(adcp) - v(adcn)
+wrdata hd3.dat v(smp) vout
+.endc
+.end

@@ -1,0 +1,103 @@
+"""Each OTA in the network it sees in one clock phase, for the AC benches, built from the branch table."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "cells"))
+from ladder import BOTTOM_PER_UNIT_F, NET_F, TOP_PER_UNIT_F  # noqa: E402
+
+HALVES = ("p", "n")
+ADC_SIDE = "w=31.5 l=31.5"
+
+
+def units(tag, top, bottom, count):
+    return [f"xc_{tag}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w=5 l=5" for index in range(int(count))]
+
+
+def switch_states(phase):
+    """Static clock levels of one phase: phi1 high in phase 1, phi2 high in phase 2."""
+    high, low = "{vdd}", "0"
+    first = phase == 1
+    return {"phi1": high if first else low, "phi1b": low if first else high,
+            "phi2": low if first else high, "phi2b": high if first else low}
+
+
+def network(branches, integrator, phase, settled):
+    """Deck lines of OTA `integrator` in `phase`, with DM injection at its inputs and CM injection at its CMFB gate.
+
+    settled maps sum_p, sum_n and cmfb to the voltages a clocked transient left them at; each of these
+    capacitor-only nodes is tied there through 1 Tohm so that .op finds the same bias point."""
+    lines = ["* SUPPLY, BIAS AND STATIC CLOCKS",
+             "vdd vdd 0 {vdd}",
+             "vreference vcm 0 {vdd/2}",
+             "ibias vdd ibias 10u",
+             "venable en 0 {vdd}",
+             "xbias vdd 0 ibias en vbn vbnc vbp vbpc vcmi warlet_bias"]
+    for name, level in switch_states(phase).items():
+        lines.append(f"v{name} {name} 0 {level}")
+    lines += ["vsupply_on on 0 {vdd}",
+              "",
+              "* AMPLIFIER UNDER TEST, LOOPS BROKEN AT ITS GATES",
+              "xota vdd 0 gate_n gate_p outp outn cmfb_gate vbn vbnc vbp vbpc warlet_ota",
+              "xcmfb vdd 0 outp outn vcm vbn cmfb phi1 phi1b phi2 phi2b warlet_cmfb",
+              "vinject_p sum_p gate_p dc 0 ac {dm_p}",
+              "vinject_n sum_n gate_n dc 0 ac {dm_n}",
+              "vinject_cm cmfb cmfb_gate dc 0 ac {cm}",
+              "",
+              "* DC PATHS OF CAPACITOR-ONLY NODES"]
+    for node in ("sum_p", "sum_n", "cmfb"):
+        lines += [f"vsettled_{node} settled_{node} 0 {settled[node]:.6f}", f"rsettled_{node} {node} settled_{node} 1e12"]
+    lines += ["", "* OTHER INTEGRATORS, HELD AT THEIR BIAS (their summing nodes sit at vcmi)",
+              "vother_out other_out 0 {vdd/2}"]
+
+    load = {}
+
+    def add_load(node, farads):
+        load[node] = load.get(node, NET_F) + farads
+
+    for branch in branches:
+        into = branch.integrator == integrator
+        from_here = branch.source == f"v{integrator}"
+        for half in HALVES:
+            tag = f"{branch.name}_{half}"
+            out, summing = f"out{half}", f"sum_{half}"
+            if branch.kind == "integrating" and into:
+                lines += [f"* {branch.name.upper()} {half}"] + units(tag, summing, out, branch.value)
+                add_load(summing, TOP_PER_UNIT_F * branch.value)
+                add_load(out, BOTTOM_PER_UNIT_F * branch.value)
+            elif branch.kind == "unswitched" and into:
+                lines += [f"* {branch.name.upper()} {half}"] + units(tag, summing, "other_out", branch.value)
+                add_load(summing, TOP_PER_UNIT_F * branch.value)
+            elif branch.kind == "unswitched" and from_here:
+                lines += [f"* {branch.name.upper()} {half}"] + units(tag, "vcmi", out, branch.value)
+                add_load(out, BOTTOM_PER_UNIT_F * branch.value)
+            elif branch.kind in ("direct", "delayed", "floating") and into and phase == 2:
+                # Every switched branch dumps into its summing node on phi2.
+                source = "vcm" if branch.kind == "delayed" or branch.source == "in" else "other_out"
+                if branch.source == f"v{integrator}" and branch.kind != "delayed":
+                    source = out
+                lines += [f"* {branch.name.upper()} {half}, dumping",
+                          f"xs_{tag}_bottom {tag}_b {source} on 0 vdd 0 warlet_tg",
+                          f"xs_{tag}_top {tag}_t {summing} on 0 warlet_nsw"] + units(tag, f"{tag}_t", f"{tag}_b", branch.value)
+                add_load(summing, TOP_PER_UNIT_F * branch.value)
+            elif branch.kind == "delayed" and from_here and phase == 1:
+                lines += [f"* {branch.name.upper()} {half}, sampling",
+                          f"xs_{tag}_bottom {tag}_b {out} on 0 vdd 0 warlet_tg",
+                          f"xs_{tag}_top {tag}_t vcmi on 0 warlet_nsw"] + units(tag, f"{tag}_t", f"{tag}_b", branch.value)
+                add_load(out, BOTTOM_PER_UNIT_F * branch.value)
+            elif branch.kind == "direct" and from_here and phase == 2:
+                lines += [f"* {branch.name.upper()} {half}, driven into the next integrator",
+                          f"xs_{tag}_bottom {tag}_b {out} on 0 vdd 0 warlet_tg",
+                          f"xs_{tag}_top {tag}_t vcmi on 0 warlet_nsw"] + units(tag, f"{tag}_t", f"{tag}_b", branch.value)
+                add_load(out, BOTTOM_PER_UNIT_F * branch.value)
+
+    if integrator == 3 and phase == 1:
+        lines += ["* ADC SAMPLING LOAD ON ITS VALID PHASE"]
+        for half in HALVES:
+            lines += [f"xs_adc_{half} out{half} adc_{half} on 0 vdd 0 warlet_tg",
+                      f"xadc_{half} adc_{half} vcm sky130_fd_pr__cap_mim_m3_1 {ADC_SIDE}"]
+    lines += ["", "* ESTIMATED WIRE LOADS"]
+    lines += [f"cwire_{node} {node} 0 {farads * 1e15:.1f}f" for node, farads in load.items()]
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,20 @@
+Warlet offset: input shorted to vcm through the source resistors
+.include ../cells/warlet_core.spice
+.include ../cells/warlet_int1.spice
+.include ../cells/warlet_int2.spice
+.include ../cells/warlet_int3.spice
+.include harness.inc
+.param vdd=1.8
+vinputp inp_source 0 {vdd/2}
+vinputn inn_source 0 {vdd/2}
+
+* 6 us to settle, then 32 sampled outputs
+.tran 2.5n 10.1u
+
+.control
+save v(smp) v(adcp) v(adcn)
+run
+let vout = v(adcp) - v(adcn)
+wrdata offset.dat v(smp) vout
+.endc
+.end

@@ -1,0 +1,33 @@
+#!/usr/bin/env python3
+"""Mean of 32 sampled differential outputs with the input shorted, in mV."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.tones import ToneError, falling_edges, read_wrdata, sample_at, take_record  # noqa: E402
+
+FS = 8e6
+START_S = 6e-6
+COUNT = 32
+DELAY_S = 1e-9
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    time, (clock, output) = read_wrdata(folder / "offset.dat", 2)
+    edges = falling_edges(time, clock, (clock.max() + clock.min()) / 2)
+    record = take_record(edges, START_S, COUNT, FS)
+    samples = sample_at(time, output, record + DELAY_S)
+    print(f"vos_mv = {samples.mean() * 1e3:.6g}")
+    print(f"vos_spread_mv = {(samples.max() - samples.min()) * 1e3:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (ToneError, OSError, ValueError) as error:
+        print(f"offset_post: error: {error}", file=sys.stderr)
+        sys.exit(1)

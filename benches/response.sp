@@ -1,0 +1,20 @@
+Warlet response: multitone through the whole filter into the ADC load
+.include ../cells/warlet_core.spice
+.include ../cells/warlet_int1.spice
+.include ../cells/warlet_int2.spice
+.include ../cells/warlet_int3.spice
+.include harness.inc
+.include response_stimulus.inc
+.param vdd=1.8
+
+* 12 us to settle, then 400 clock periods on 20 kHz bins
+.tran 2.5n 62.2u
+.meas tran power_mw avg par('-i(vdd)*v(vdd)*1000') from=12u to=62u
+
+.control
+save v(smp) v(adcp) v(adcn) i(vdd) v(vdd)
+run
+let vout = v(adcp) - v(adcn)
+wrdata response.dat v(smp) vout
+.endc
+.end

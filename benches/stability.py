@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Differential and common-mode loop gain of every OTA in both of its phase networks, CMFB in place."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.coefficients import read_table  # noqa: E402
+from networks import network  # noqa: E402
+from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle, values  # noqa: E402
+
+CM_LIMIT_V = 0.020
+
+
+def crossover(frequency, gain):
+    """Unity-gain frequency and phase margin of a loop gain T (negative feedback: T real and positive at DC)."""
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 1:
+        raise BenchError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is below 1")
+    if abs(phase[0]) > 45:
+        raise BenchError(f"loop gain at {frequency[0]:.3g} Hz has phase {phase[0]:.0f} deg, so the loop is not negative feedback")
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise BenchError("loop gain never falls below 1 in the sweep")
+    i = below[0]
+    fraction = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
+    unity = math.exp(math.log(frequency[i - 1]) + fraction * (math.log(frequency[i]) - math.log(frequency[i - 1])))
+    margin = 180 + phase[i - 1] + fraction * (phase[i] - phase[i - 1])
+    return unity, margin
+
+
+def read_loops(path, count):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 3 * count or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: expected {3 * count} finite columns")
+    return data[:, 0], [data[:, 3 * n + 1] + 1j * data[:, 3 * n + 2] for n in range(count)]
+
+
+def main():
+    header, netlist, folder = environment()
+    branches = read_table(ROOT / "model/branches.csv")
+    settled = settle(folder, header, netlist)
+
+    # PHASE NETWORKS
+    cases = [(k, phase) for k in (1, 2, 3) for phase in (1, 2)]
+    lines = [preamble("* phase networks", header, netlist, parents=False)]
+    for k, phase in cases:
+        lines += [f".subckt loop{k}{phase} anchor", network(branches, k, phase, settled[(k, phase)]), f".ends loop{k}{phase}",
+                  f"xloop{k}{phase} 0 loop{k}{phase}"]
+    dm = " ".join(f"dm{k}{phase}" for k, phase in cases)
+    cm = " ".join(f"cm{k}{phase}" for k, phase in cases)
+    control = [".control", "op"]
+    control += [f"let outcm_{k}{phase} = (v(xloop{k}{phase}.outp)+v(xloop{k}{phase}.outn))/2" for k, phase in cases]
+    control += [f"print outcm_{k}{phase}" for k, phase in cases]
+    control += ["ac dec 40 10k 3g"]
+    control += [f"let dm{k}{phase} = -(v(xloop{k}{phase}.sum_p)-v(xloop{k}{phase}.sum_n))/(v(xloop{k}{phase}.gate_p)-v(xloop{k}{phase}.gate_n))"
+                for k, phase in cases]
+    control += [f"wrdata loops_dm.dat {dm}"]
+    for k, phase in cases:
+        control += [f"alter @v.xloop{k}{phase}.vinject_p[acmag] = 0", f"alter @v.xloop{k}{phase}.vinject_n[acmag] = 0",
+                    f"alter @v.xloop{k}{phase}.vinject_cm[acmag] = 1"]
+    control += ["ac dec 40 10k 3g"]
+    control += [f"let cm{k}{phase} = -v(xloop{k}{phase}.cmfb)/v(xloop{k}{phase}.cmfb_gate)" for k, phase in cases]
+    control += [f"wrdata loops_cm.dat {cm}", ".endc"]
+    text = "\n".join(lines + control)
+    # Differential injection first, then the common-mode one alone.
+    text = text.replace("{dm_p}", "0.5").replace("{dm_n}", "0.5 180").replace("{cm}", "0")
+    log = run(folder, "loops", text)
+    if "Transient op" in log or "transient op" in log.lower():
+        raise BenchError("the operating point converged only through ngspice's transient fallback; see loops.log")
+    found = values(log)
+
+    # OPERATING POINT AGAINST THE SETTLED TRANSIENT
+    for k, phase in cases:
+        op_cm = found.get(f"outcm_{k}{phase}")
+        if op_cm is None:
+            raise BenchError(f"no output common mode for OTA {k} in phase {phase}; see loops.log")
+        moved = op_cm - settled[(k, phase)]["outcm"]
+        print(f"op_cm_error_ota{k}_ph{phase}_mv = {moved * 1e3:.3f}")
+        if abs(moved) > CM_LIMIT_V:
+            raise BenchError(f"OTA {k}, phase {phase}: operating-point output CM {op_cm:.4f} V is {moved * 1e3:.1f} mV from the settled transient")
+
+    # MARGINS, THE WORSE PHASE OF EACH
+    frequency, dm_loops = read_loops(folder / "loops_dm.dat", len(cases))
+    _, cm_loops = read_loops(folder / "loops_cm.dat", len(cases))
+    worst = {}
+    for (k, phase), dm_gain, cm_gain in zip(cases, dm_loops, cm_loops):
+        for mode, gain in (("dm", dm_gain), ("cm", cm_gain)):
+            try:
+                unity, margin = crossover(frequency, gain)
+            except BenchError as error:
+                raise BenchError(f"OTA {k}, phase {phase}, {mode} loop: {error}") from None
+            print(f"{mode}_ugf_ota{k}_ph{phase}_mhz = {unity / 1e6:.4g}")
+            print(f"{mode}_pm_ota{k}_ph{phase}_deg = {margin:.4g}")
+            print(f"{mode}_dc_gain_ota{k}_ph{phase}_db = {20 * math.log10(abs(gain[0])):.4g}")
+            worst[(mode, k)] = min(margin, worst.get((mode, k), math.inf))
+    for k in (1, 2, 3):
+        print(f"pm_ota{k}_deg = {worst[('dm', k)]:.4g}")
+        print(f"pm_cm_ota{k}_deg = {worst[('cm', k)]:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    main_guard(main)

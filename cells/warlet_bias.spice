@@ -1,0 +1,46 @@
+.subckt warlet_bias vdd vss ibias en vbn vbnc vbp vbpc vcmi
+
+* ENABLE
+XMEP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+XMEN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+XMSN ibias en vbnc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; input switch, small drop at 10 uA
+XMSP ibias enb vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input switch, conducts near 1 V
+
+* NMOS REFERENCE
+XRN vbnc vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=4.3 ; sets the sink Vds near 0.3 V
+XMRC vbn vbnc nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, 1/10 of the OTA cascode
+XMR nref vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 10 uA, 1/22 of an OTA folding sink
+
+* PMOS CASCODE BIAS
+XMD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak diode, Vsg one cascode Vsg plus 0.3 V
+XMKC vbpc vbnc nk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the reference cascode
+XMK nk vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy of the reference sink
+
+* PMOS REFERENCE
+XMP pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 10 uA, 1/10 of an OTA load
+XMPC vbp vbpc pref vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1/10 of an OTA load cascode
+XMLC vbp vbnc nl vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the reference cascode
+XML nl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy of the reference sink
+
+* SHUTDOWN CLAMPS
+XMOFFN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pulls only a gate node
+XMOFFNC vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pulls only a gate node
+XMOFFP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls only a gate node
+XMOFFPC vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls only a gate node
+
+* INPUT COMMON MODE
+XMCMS cmtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch, well under 1% of the divider
+XRC1 cmtop cm1 vss sky130_fd_pr__res_xhigh_po_0p35 l=3 ; matched unit, about 20 uA total
+XRC2 cm1 cm2 vss sky130_fd_pr__res_xhigh_po_0p35 l=3 ; matched unit, about 20 uA total
+XRC3 cm2 vcmi vss sky130_fd_pr__res_xhigh_po_0p35 l=3 ; matched unit, about 20 uA total
+XRC4 vcmi vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3 ; matched unit, quarter tap
+
+* DECOUPLING
+XCN vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF against gate kickback
+XCNC vbnc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF against gate kickback
+XCP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, ties the load gates to vdd
+XCPC vbpc vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF, ties the cascode gates to vdd
+XCM1 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, absorbs the sampling charge
+XCM2 vcmi vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 ; 2 pF, absorbs the sampling charge
+
+.ends warlet_bias
