@@ -6,7 +6,8 @@ ibias vdd ibias 10u
 vclock clock_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
 rclock clock_source clk 50
 venable en 0 {vdd}
-vclear clr 0 0
+* The clear is held for the first 2 us, as the sequencer holds int_clr after wake-up.
+vclear clr 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 
 * MIXER OUTPUT IMPEDANCE
 rsourcep inp_source inp 1k

@@ -24,11 +24,18 @@ def switch_states(phase):
             "phi2": low if first else high, "phi2b": high if first else low}
 
 
-def network(branches, integrator, phase, settled):
-    """Deck lines of OTA `integrator` in `phase`, with DM injection at its inputs and CM injection at its CMFB gate.
+# ngspice's default gmin of 1 pS would carry 0.4 pA through each 1 Tohm tie and move its node by 0.4 V.
+OPTIONS = ".options gmin=1e-16"
 
-    settled maps sum_p, sum_n and cmfb to the voltages a clocked transient left them at; each of these
-    capacitor-only nodes is tied there through 1 Tohm so that .op finds the same bias point."""
+
+def network(branches, integrator, phase, settled):
+    """Deck lines of OTA `integrator` in `phase`, with DM injection at its inputs and CM injection at its CMFB gate,
+    each as a series voltage source and a shunt current source for Middlebrook's two measurements.
+
+    settled holds the voltages that a clocked transient left at the summing nodes, the CMFB node and the outputs.
+    Each of the first three sees only capacitors and gates, so it is tied through 1 Tohm to its settled value
+    moved by its output's departure from the settled output. That gives .op the DC feedback that the switched
+    capacitors give the clocked circuit, and it is open at every frequency of the loop-gain sweep."""
     lines = ["* SUPPLY, BIAS AND STATIC CLOCKS",
              "vdd vdd 0 {vdd}",
              "vreference vcm 0 {vdd/2}",
@@ -45,10 +52,16 @@ def network(branches, integrator, phase, settled):
               "vinject_p sum_p gate_p dc 0 ac {dm_p}",
               "vinject_n sum_n gate_n dc 0 ac {dm_n}",
               "vinject_cm cmfb cmfb_gate dc 0 ac {cm}",
+              "iinject_p 0 sum_p dc 0 ac 0",
+              "iinject_n 0 sum_n dc 0 ac 0 180",
+              "iinject_cm 0 cmfb dc 0 ac 0",
               "",
-              "* DC PATHS OF CAPACITOR-ONLY NODES"]
+              "* DC PATHS OF CAPACITOR-ONLY NODES",
+              f"bsettled_sum_p settled_sum_p 0 v = {settled['sum_p']:.6f} + v(outp) - {settled['out_p']:.6f}",
+              f"bsettled_sum_n settled_sum_n 0 v = {settled['sum_n']:.6f} + v(outn) - {settled['out_n']:.6f}",
+              f"bsettled_cmfb settled_cmfb 0 v = {settled['cmfb']:.6f} + (v(outp) + v(outn))/2 - {settled['outcm']:.6f}"]
     for node in ("sum_p", "sum_n", "cmfb"):
-        lines += [f"vsettled_{node} settled_{node} 0 {settled[node]:.6f}", f"rsettled_{node} {node} settled_{node} 1e12"]
+        lines.append(f"rsettled_{node} {node} settled_{node} 1e12")
     lines += ["", "* OTHER INTEGRATORS, HELD AT THEIR BIAS (their summing nodes sit at vcmi)",
               "vother_out other_out 0 {vdd/2}"]
 

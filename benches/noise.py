@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import FS, charge_response, read_table, system  # noqa: E402
-from networks import network  # noqa: E402
+from networks import OPTIONS, network  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -37,7 +37,7 @@ def sampled_transfer(branches, integrator, frequencies):
 
 def ota_terms(branches, folder, header, netlist, settled, temperature):
     """In-band output noise power of each OTA, from its held-phase network."""
-    lines = [preamble("* held networks", header, netlist, parents=False)]
+    lines = [preamble("* held networks", header, netlist, parents=False), OPTIONS]
     for k in (1, 2, 3):
         body = network(branches, k, 1, settled[(k, 1)]).replace("{dm_p}", "1").replace("{dm_n}", "0").replace("{cm}", "0")
         lines += [f".subckt held{k} anchor", body, f".ends held{k}", f"xheld{k} 0 held{k}"]

@@ -61,7 +61,7 @@ def settle(folder, header, netlist, microseconds=4):
     probes = []
     for k, (plus, minus) in outputs.items():
         probes += [(f"sum_p_{k}", f"v(xdut.s{k}p)"), (f"sum_n_{k}", f"v(xdut.s{k}n)"),
-                   (f"cmfb_{k}", f"v(xdut.xint{k}.cmfb)"), (f"outcm_{k}", f"par('(v({plus})+v({minus}))/2')")]
+                   (f"cmfb_{k}", f"v(xdut.xint{k}.cmfb)"), (f"out_p_{k}", f"v({plus})"), (f"out_n_{k}", f"v({minus})")]
     lines = [preamble("* settling run", header, netlist), f'.include "{ROOT / "benches/harness.inc"}"',
              "vinputp inp_source 0 {vdd/2}", "vinputn inn_source 0 {vdd/2}",
              f".tran 2.5n {microseconds}u"]
@@ -73,9 +73,10 @@ def settle(folder, header, netlist, microseconds=4):
     for phase in (1, 2):
         for k in (1, 2, 3):
             try:
-                result[(k, phase)] = {key: found[f"{key}_{k}_ph{phase}"] for key in ("sum_p", "sum_n", "cmfb", "outcm")}
+                result[(k, phase)] = {key: found[f"{key}_{k}_ph{phase}"] for key in ("sum_p", "sum_n", "cmfb", "out_p", "out_n")}
             except KeyError as missing:
                 raise BenchError(f"settle: no value for {missing}; see settle.log") from None
+            result[(k, phase)]["outcm"] = (result[(k, phase)]["out_p"] + result[(k, phase)]["out_n"]) / 2
     return result
 
 

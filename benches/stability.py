@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
-from networks import network  # noqa: E402
+from networks import OPTIONS, network  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle, values  # noqa: E402
 
 CM_LIMIT_V = 0.020
@@ -35,6 +35,11 @@ def crossover(frequency, gain):
     return unity, margin
 
 
+def middlebrook(by_voltage, by_current):
+    """Loop gain from a series-voltage and a shunt-current injection at one point, exact for any impedance ratio."""
+    return (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
+
+
 def read_loops(path, count):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 3 * count or not np.all(np.isfinite(data)):
@@ -49,28 +54,40 @@ def main():
 
     # PHASE NETWORKS
     cases = [(k, phase) for k in (1, 2, 3) for phase in (1, 2)]
-    lines = [preamble("* phase networks", header, netlist, parents=False)]
+    lines = [preamble("* phase networks", header, netlist, parents=False), OPTIONS]
     for k, phase in cases:
         lines += [f".subckt loop{k}{phase} anchor", network(branches, k, phase, settled[(k, phase)]), f".ends loop{k}{phase}",
                   f"xloop{k}{phase} 0 loop{k}{phase}"]
-    dm = " ".join(f"dm{k}{phase}" for k, phase in cases)
-    cm = " ".join(f"cm{k}{phase}" for k, phase in cases)
     control = [".control", "op"]
     control += [f"let outcm_{k}{phase} = (v(xloop{k}{phase}.outp)+v(xloop{k}{phase}.outn))/2" for k, phase in cases]
     control += [f"print outcm_{k}{phase}" for k, phase in cases]
-    control += ["ac dec 40 10k 3g"]
-    control += [f"let dm{k}{phase} = -(v(xloop{k}{phase}.sum_p)-v(xloop{k}{phase}.sum_n))/(v(xloop{k}{phase}.gate_p)-v(xloop{k}{phase}.gate_n))"
-                for k, phase in cases]
-    control += [f"wrdata loops_dm.dat {dm}"]
-    for k, phase in cases:
-        control += [f"alter @v.xloop{k}{phase}.vinject_p[acmag] = 0", f"alter @v.xloop{k}{phase}.vinject_n[acmag] = 0",
-                    f"alter @v.xloop{k}{phase}.vinject_cm[acmag] = 1"]
-    control += ["ac dec 40 10k 3g"]
-    control += [f"let cm{k}{phase} = -v(xloop{k}{phase}.cmfb)/v(xloop{k}{phase}.cmfb_gate)" for k, phase in cases]
-    control += [f"wrdata loops_cm.dat {cm}", ".endc"]
+    # Four sweeps: voltage then current injection, differential then common mode.
+    runs = [("dm", "v"), ("dm", "i"), ("cm", "v"), ("cm", "i")]
+    sources = {("dm", "v"): ("vinject_p", "vinject_n"), ("dm", "i"): ("iinject_p", "iinject_n"),
+               ("cm", "v"): ("vinject_cm",), ("cm", "i"): ("iinject_cm",)}
+    for run_key in runs:
+        for k, phase in cases:
+            for key, names in sources.items():
+                for name in names:
+                    control.append(f"alter @{name[0]}.xloop{k}{phase}.{name}[acmag] = {1 if key == run_key else 0}")
+        control.append("ac dec 40 10k 3g")
+        vectors = []
+        for k, phase in cases:
+            x = f"xloop{k}{phase}"
+            if run_key == ("dm", "v"):
+                expression = f"-(v({x}.sum_p)-v({x}.sum_n))/(v({x}.gate_p)-v({x}.gate_n))"
+            elif run_key == ("dm", "i"):
+                expression = f"(1 - (i(v.{x}.vinject_p)-i(v.{x}.vinject_n))/2)/((i(v.{x}.vinject_p)-i(v.{x}.vinject_n))/2)"
+            elif run_key == ("cm", "v"):
+                expression = f"-v({x}.cmfb)/v({x}.cmfb_gate)"
+            else:
+                expression = f"(1 - i(v.{x}.vinject_cm))/i(v.{x}.vinject_cm)"
+            control.append(f"let t{run_key[0]}{run_key[1]}{k}{phase} = {expression}")
+            vectors.append(f"t{run_key[0]}{run_key[1]}{k}{phase}")
+        control.append(f"wrdata loops_{run_key[0]}_{run_key[1]}.dat {' '.join(vectors)}")
+    control.append(".endc")
     text = "\n".join(lines + control)
-    # Differential injection first, then the common-mode one alone.
-    text = text.replace("{dm_p}", "0.5").replace("{dm_n}", "0.5 180").replace("{cm}", "0")
+    text = text.replace("{dm_p}", "1").replace("{dm_n}", "1 180").replace("{cm}", "0")
     log = run(folder, "loops", text)
     if "Transient op" in log or "transient op" in log.lower():
         raise BenchError("the operating point converged only through ngspice's transient fallback; see loops.log")
@@ -87,8 +104,12 @@ def main():
             raise BenchError(f"OTA {k}, phase {phase}: operating-point output CM {op_cm:.4f} V is {moved * 1e3:.1f} mV from the settled transient")
 
     # MARGINS, THE WORSE PHASE OF EACH
-    frequency, dm_loops = read_loops(folder / "loops_dm.dat", len(cases))
-    _, cm_loops = read_loops(folder / "loops_cm.dat", len(cases))
+    loops = {}
+    for mode in ("dm", "cm"):
+        frequency, by_voltage = read_loops(folder / f"loops_{mode}_v.dat", len(cases))
+        _, by_current = read_loops(folder / f"loops_{mode}_i.dat", len(cases))
+        loops[mode] = [middlebrook(tv, ti) for tv, ti in zip(by_voltage, by_current)]
+    dm_loops, cm_loops = loops["dm"], loops["cm"]
     worst = {}
     for (k, phase), dm_gain, cm_gain in zip(cases, dm_loops, cm_loops):
         for mode, gain in (("dm", dm_gain), ("cm", cm_gain)):

@@ -13,7 +13,8 @@ rreference vcm_source vcm 50
 ibias vdd ibias pwl(0 0 1u 10u)
 vclock clock_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
 rclock clock_source clk 50
-vclear clr 0 0
+* int_clr as the sequencer gives it: high through the supply ramp and 2 us after it
+vclear clr 0 pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
 
 * 100 KHZ TONE OF 0.2 V DIFFERENTIAL PEAK ON THE RISING REFERENCE
 binp inp_source 0 v = v(vcm_source) + 0.1*sin(2*pi*100e3*time)

@@ -5,7 +5,7 @@ XCSP outp cmfb sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 ; 150 fF, light differenti
 XCSN outn cmfb sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 ; 150 fF, light differential load
 
 * REFRESH, OUTP SIDE
-XCRP topp botp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, a third of Cc keeps the ripple small
+XCRP topp botp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 ; 150 fF, equal to Cc so the level settles in a few periods against the sink gates
 XMVPN topp phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; settles 50 fF in well under a phase
 XMVPP topp phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; completes the gate near mid-supply
 XMBP botp phi1 vbias_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-voltage node, NMOS alone
@@ -14,7 +14,7 @@ XMOPP topp phi2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as
 XMFP botp phi2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-voltage node, NMOS alone
 
 * REFRESH, OUTN SIDE
-XCRN topn botn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; 50 fF, a third of Cc keeps the ripple small
+XCRN topn botn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 ; 150 fF, equal to Cc so the level settles in a few periods against the sink gates
 XMVNN topn phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; settles 50 fF in well under a phase
 XMVNP topn phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; completes the gate near mid-supply
 XMBN botn phi1 vbias_ref vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-voltage node, NMOS alone

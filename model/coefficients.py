@@ -113,6 +113,8 @@ def system(branches, frequencies):
         if branch.kind == "integrating":
             matrix[:, k, k] += branch.value * (1 - z_inv)
             continue
+        if branch.source == "in" and branch.kind == "delayed":
+            raise ValueError(f"branch {branch.name}: a delayed branch would sample the continuous-time input half a period early")
         factor = {"unswitched": 1 - z_inv, "floating": 1 - z_inv, "direct": np.ones_like(z_inv), "delayed": z_inv}[branch.kind]
         term = branch.sign * branch.value * factor
         if branch.source == "in":
@@ -139,6 +141,20 @@ def charge_response(branches, frequencies, integrator):
     drive = np.zeros(matrix.shape[:2], complex)
     drive[:, integrator - 1] = 1.0
     return np.linalg.solve(matrix, drive[..., None])[..., 0]
+
+
+def offset_gains(branches):
+    """DC gain from each OTA's input offset to V3.
+
+    An offset e at a summing node adds C.e to the charge of every direct and delayed branch there each period,
+    and the output carries e itself, which the DC solution of the charge equations already holds."""
+    matrix, _ = system(branches, [0.0])
+    gains = []
+    for k in (1, 2, 3):
+        drive = np.zeros(3)
+        drive[k - 1] = sum(branch.value for branch in branches if branch.integrator == k and branch.kind in ("direct", "delayed"))
+        gains.append(float(np.linalg.solve(matrix[0].real, drive)[2]))
+    return gains
 
 
 def scaled(branches, swing, level):

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and the findings below were fixed in it. A second
+reading of the plan added R2-1 and R2-2. Work on the first circuits changed the plan in three places
+(P-1 to P-3), and each change is entered here with the case that forced it. No limit of the specification
+was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 9 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - DR-1
+     - A standard-Vt transmission gate at vcm = 0.85 V reads 4.8 kOhm at ss, -40 C, 1.7 V against the
+       1.5 kOhm the input branch needs.
+     - moderate
+     - Signal and vcm switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt. The standard
+       PMOS was also tried and reads 5.8 kOhm at the cold slow corner even at 40 um. Summing-node switches
+       sit at vcmi and are NMOS alone.
+     - Bench ``switch_ron`` at every corner, rows ``switch_ron_tg`` and ``switch_ron_nsw``.
+   * - DR-2
+     - OTA offsets reach the output with DC gains of about 2.5, 1.2 and 1.3, so 1.5 mV per OTA gives more
+       than 4 mV at the output.
+     - serious
+     - Offset targets of 0.8 mV (OTA 1) and 1.2 mV (OTAs 2 and 3). The gains computed from the branch table
+       are 2.52, 1.25 and 1.28. The first-cut OTA reaches 1.06 mV, which meets the OTA 2 and 3 targets
+       and misses the OTA 1 target, so the output budget rests on the offset bench.
+     - Offset bench at tt, 25 mismatch samples (row ``offset``). The model's offset gains and the run with a
+       known threshold shift are not built yet and stand in the pending list.
+   * - DR-3
+     - Virtual grounds and CMFB nodes see only gates and capacitors, so .op floats them and the AC benches
+       measure a dead bias point.
+     - serious
+     - The stability and noise benches run a clocked transient of the whole filter first and tie every
+       summing node and CMFB node of the phase networks to its settled value through 1 TOhm.
+     - ``stability`` and ``noise`` fail when an output common mode moves more than 20 mV from the transient
+       or when the log shows a transient operating point.
+   * - DR-4
+     - A delayed I2 branch puts an extra z^-1 in the L2 loop and a 6.5 dB peak near 480 kHz.
+     - serious
+     - The I2 branches are direct, reset on phi1 and dumped on phi2. One branch table drives the array
+       netlist, the integrators and the model.
+     - ``tests/test_coefficients.py`` computes the response from the committed table (ripple and peak), then
+       the response bench at tt.
+   * - DR-5
+     - In the hold phase beta rises and the load falls, so a margin taken in the integrating phase alone is
+       too optimistic.
+     - moderate
+     - Each OTA is simulated in both phase networks, built from the branch table, OTA 3 with the ADC on
+       phi1. The worse margin is the row.
+     - ``stability`` at every corner, rows ``pm_*`` and ``pm_cm_*``.
+   * - DR-6
+     - kT/C at C = 20 units comes to 71 to 80 uVrms, mostly from integrator 2.
+     - moderate
+     - Integrator 2 is built at three times the base capacitance (see P-2).
+     - ``noise`` prints every branch's kT/C and each OTA's term at tt and ss_hot.
+   * - DR-7
+     - C2' must be C2 + C_L2, and plain rounding moves the gain at 100 kHz by -0.3 to -0.6 dB.
+     - moderate
+     - ``model/coefficients.py`` searches seeded swing and impedance factors and accepts only a rounded set
+       with gain within 0.1 dB, ripple <= 0.13 dB, attenuation >= 41 dB from 1.4 MHz to fs/2, no peak above
+       0 dB and no branch under 4 units.
+     - ``tests/test_coefficients.py``, then the response bench.
+   * - DR-8
+     - 54 ns less 10 ns of slewing settles only to 0.19 % at tau = 7 ns.
+     - minor
+     - tau <= 5.8 ns is the OTA target. The first-cut OTA gives beta.GBW of 30 MHz at beta 0.5 and 3 pF.
+     - The step bench in the phase networks is not built yet and stands in the pending list.
+   * - DR-9
+     - The sign-off budget exceeds an hour on two cores.
+     - moderate
+     - Short benches carry the faults. Each bench's CPU time is recorded in the README.
+     - CI prints its wall time.
+   * - DR-10
+     - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
+     - minor
+     - Samples are read 1 ns after the falling edge of smp, and the ADC capacitor is reset only from 3 ns
+       after it.
+     - ``model/tones.py`` finds the edges, tested in ``tests/test_tones.py``. The response, hd3 and offset
+       benches read their samples that way.
+   * - R2-1
+     - The stability bench loaded OTA 2 on phi2 only. Its I2 branches are reset on phi1, so in hold it sees
+       beta near 1 and only the CMFB and wiring, which is its worst margin.
+     - serious
+     - ``benches/networks.py`` builds each phase network from the branch table. OTA 2 on phi1 has no I2
+       load and its input branches are off its summing nodes.
+     - ``stability``, rows ``pm_ota2`` and ``pm_cm_ota2`` from the worse phase.
+   * - R2-2
+     - A CMFB that latches an output at a wrong level still passes a settle time measured to its own final
+       value.
+     - serious
+     - The start-up figure is the last entry of every output common mode into 20 mV of its final value, and
+       it counts as never settled unless that final value is within 20 mV of vcm. A 100 kHz tone after start-up
+       must come through with its passband gain.
+     - ``startup`` at every corner, rows ``startup`` and ``startup_tone``.
+   * - P-1
+     - The doubled input branch Cs(vin(n) + vin(n-1)) with a delayed half samples vin half a period early for a
+       continuous-time input. The ripple becomes 0.14 dB and the attenuation falls to 38.5 dB near 2.5 MHz.
+     - serious
+     - The input takes 2Cs as a direct branch and -Cs as a floating branch, which is dumped on phi2 and never
+       reset. It carries Cs(vin(n) - vin(n-1)), so the sum is the exact bilinear Cs(vin(n) + vin(n-1)) with
+       both samples at the end of phi2.
+     - ``tests/test_coefficients.py`` checks the ideal response against the bilinear prototype, then the
+       response bench.
+   * - P-2
+     - With integrator 2 at twice the base capacitance, our kT/C sum over every switched branch is 82 uVrms,
+       which leaves 82 uVrms for the three OTAs.
+     - moderate
+     - Integrator 2 at three times the base capacitance gives 75 uVrms for 40 more units.
+     - ``noise`` at tt and ss_hot.
+   * - P-3
+     - A PMOS input pair at 0.45 V needs |Vth| well under 0.8 V, and the standard pfet_01v8 reads about 1 V.
+     - moderate
+     - The input pair, the PMOS cascodes and the PMOS halves of the switches are pfet_01v8_lvt. The current
+       sources stay standard-Vt for their matching.
+     - Stability and offset benches.

@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Attempts at a limit that is still missed are numbered.
+
+Coefficients
+------------
+
+- **Half-period input sampling.** The first branch table doubled the input as a direct branch and a delayed
+  branch of Cs each. For a continuous-time input the delayed branch samples vin at the end of phi1, half a
+  period before the direct one, so the input factor became 1 + z^-1/2 instead of 1 + z^-1. The ideal ripple
+  rose to 0.14 dB and the attenuation fell to 38.5 dB near 2.5 MHz, and no rounded set passed the
+  acceptance. Fix: a direct branch of 2Cs and a floating branch of -Cs, which is dumped on phi2 and never
+  reset, so both samples are taken at the end of phi2 (see P-1 in the design review).
+- **Slow search.** The first rounding search solved the ladder one frequency at a time over a fixed grid
+  and ran for 9.7 minutes. Fix: the charge equations are solved for all frequencies at once, and the search
+  draws 4000 seeded points, which takes about 12 s.
+
+Netlists
+--------
+
+- **V2 shorted to the output.** The generated integrator 2 took the output V3 as a source under its core
+  names outp and outn, which are also its own output ports. The repeated port names joined V2 to V3, so OTA 2
+  and OTA 3 fought each other, the summing nodes of integrators 2 and 3 swung by 0.1 V and a 100 kHz tone
+  came out 4.8 dB low. Fix: sources keep local names (v3p, v3n) inside an integrator, and
+  ``tests/test_ladder.py`` refuses a subcircuit that repeats a port.
+
+Switches and amplifiers
+-----------------------
+
+- **Standard PMOS in the transmission gate.** With pfet_01v8 beside the lvt NMOS the gate reads 19 kOhm
+  (6/12 um) and 5.8 kOhm (20/40 um) at ss, -40 C, 1.7 V near mid-supply, against 1.5 kOhm. Fix:
+  pfet_01v8_lvt at 14/0.35 um, 1.25 kOhm there.
+- **PMOS input pair at 0.45 V.** pfet_01v8 has |Vth| near 1 V, so it cannot take an input common mode of
+  0.45 V. Fix: pfet_01v8_lvt for the pair and the PMOS cascodes.
+- **OTA offset, attempt 1.** The first cut reached 1.26 mV input offset sigma (20 tt_mm seeds), the second
+  1.06 mV, against the 0.8 mV target for OTA 1. Cause: the input pair (0.86 mV) dominates, and twice its
+  area would give about 2 pF per input and a lower feedback factor. The target for OTAs 2 and 3 is met.
+
+Benches
+-------
+
+- **Integrators at the rails at t = 0.** The first transient runs started from ngspice's operating point,
+  in which every CMFB node and summing node sees only capacitors. The CMFB nodes came out at 0.04 V, the
+  outputs at the supply and the summing nodes below ground, and the filter was still recovering after 4 us.
+  Fix: the benches hold the integrator clear for the first 2 us, as the sequencer does after wake-up, and the
+  CMFB refresh capacitors were raised from 50 fF to 150 fF so that the CMFB level settles against the 3 pF
+  of sink gates in about 13 periods instead of 38.
+- **Stability bench at a dead operating point.** Tying the summing and CMFB nodes of a phase network to
+  fixed settled voltages left every loop open at DC, and the DR-3 check stopped the run with the outputs at
+  1.79 V. Fix: each tie follows its output's departure from the settled output, which closes the loops at DC
+  only.
+- **Simulation time.** With reltol = 1e-4 and Gear integration a 0.5 us slice of the whole filter took 31 s
+  of analysis against 6 s with the defaults. The benches run with the defaults.
