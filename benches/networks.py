@@ -60,8 +60,16 @@ def network(branches, integrator, phase, settled):
               f"bsettled_sum_p settled_sum_p 0 v = {settled['sum_p']:.6f} + v(outp) - {settled['out_p']:.6f}",
               f"bsettled_sum_n settled_sum_n 0 v = {settled['sum_n']:.6f} + v(outn) - {settled['out_n']:.6f}",
               f"bsettled_cmfb settled_cmfb 0 v = {settled['cmfb']:.6f} + (v(outp) + v(outn))/2 - {settled['outcm']:.6f}"]
+    # Junction leakage at 85 C reaches about 9 pA a node, which a plain 1 Tohm tie would turn into 9 V. Each tie
+    # is therefore bootstrapped: its far end follows the node, plus a servo term through a 1e-13 Hz low-pass, so
+    # .op holds the node at its settled value and no current flows through the tie at any swept frequency. The
+    # low-pass resistor is large and its capacitor modest, so a transient step stays well conditioned.
     for node in ("sum_p", "sum_n", "cmfb"):
-        lines.append(f"rsettled_{node} {node} settled_{node} 1e12")
+        lines += [f"bservo_{node} servo_{node} 0 v = 1e4 * (v(settled_{node}) - v({node}))",
+                  f"rservo_{node} servo_{node} servo_slow_{node} 1e15",
+                  f"cservo_{node} servo_slow_{node} 0 1e-3",
+                  f"btie_{node} tie_{node} 0 v = v({node}) + v(servo_slow_{node})",
+                  f"rsettled_{node} {node} tie_{node} 1e12"]
     lines += ["", "* OTHER INTEGRATORS, HELD AT THEIR BIAS (their summing nodes sit at vcmi)",
               "vother_out other_out 0 {vdd/2}"]
 

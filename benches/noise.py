@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""In-band output noise estimate: each OTA's .noise in its held network, plus the kT/C of every switched branch."""
+"""In-band output noise estimate: each OTA's .noise in its phase networks, held one included, plus the kT/C of every switched branch."""
 
 import math
 import sys
@@ -23,46 +23,55 @@ def band_grid(points=400):
     return np.linspace(BAND_HZ[0] + 1.0, BAND_HZ[1], points)
 
 
-def sampled_transfer(branches, integrator, frequencies):
-    """Output V3 for a unit error on V_k as the following branches (and for k = 3 the ADC) sample it."""
+def sampled_transfer(branches, integrator, frequencies, phase):
+    """Output V3 for a unit noise sample on V_k in one phase, as the branches it drives (and the ADC) take it.
+
+    Direct branches carry V_k at the end of phi2 and unswitched ones its change from one period to the next.
+    Delayed branches and the ADC take it at the end of phi1, when the held output still carries the sample that
+    phi2 froze onto the integrating capacitor and adds the hold network's own noise."""
     matrix, _ = system(branches, frequencies)
     z_inv = np.exp(-2j * math.pi * frequencies / FS)
+    factors = {"delayed": z_inv}
+    if phase == 2:
+        factors |= {"direct": np.ones_like(z_inv), "unswitched": 1 - z_inv}
     drive = np.zeros(matrix.shape[:2], complex)
     for branch in branches:
-        if branch.source == f"v{integrator}" and branch.kind == "delayed":
-            drive[:, branch.integrator - 1] += branch.sign * branch.value * z_inv
+        if branch.source == f"v{integrator}" and branch.kind in factors:
+            drive[:, branch.integrator - 1] += branch.sign * branch.value * factors[branch.kind]
     result = np.linalg.solve(matrix, drive[..., None])[..., 0][:, 2]
     return result + (1.0 if integrator == 3 else 0.0)
 
 
 def ota_terms(branches, folder, header, netlist, settled, temperature):
-    """In-band output noise power of each OTA, from its held-phase network."""
-    lines = [preamble("* held networks", header, netlist, parents=False), OPTIONS]
-    for k in (1, 2, 3):
-        body = network(branches, k, 1, settled[(k, 1)]).replace("{dm_p}", "1").replace("{dm_n}", "0").replace("{cm}", "0")
-        lines += [f".subckt held{k} anchor", body, f".ends held{k}", f"xheld{k} 0 held{k}"]
+    """In-band output noise power of each OTA, from its network in each phase."""
+    cases = [(k, phase) for k in (1, 2, 3) for phase in (1, 2)]
+    lines = [preamble("* phase networks for noise", header, netlist, parents=False), OPTIONS]
+    for k, phase in cases:
+        body = network(branches, k, phase, settled[(k, phase)]).replace("{dm_p}", "1").replace("{dm_n}", "0").replace("{cm}", "0")
+        lines += [f".subckt net{k}{phase} anchor", body, f".ends net{k}{phase}", f"xnet{k}{phase} 0 net{k}{phase}"]
     lines += [".control"]
-    for k in (1, 2, 3):
-        lines += [f"noise v(xheld{k}.outp,xheld{k}.outn) v.xheld{k}.vinject_p dec 40 1 2g",
-                  "setplot noise1" if k == 1 else f"setplot noise{2 * k - 1}",
-                  f"wrdata held{k}.dat onoise_spectrum"]
+    for number, (k, phase) in enumerate(cases):
+        lines += [f"noise v(xnet{k}{phase}.outp,xnet{k}{phase}.outn) v.xnet{k}{phase}.vinject_p dec 40 1 2g",
+                  f"setplot noise{2 * number + 1}",
+                  f"wrdata net{k}{phase}.dat onoise_spectrum"]
     lines += [".endc"]
-    run(folder, "held", "\n".join(lines))
+    run(folder, "phases", "\n".join(lines))
     terms = {}
     band = band_grid()
-    for k in (1, 2, 3):
-        data = np.loadtxt(folder / f"held{k}.dat")
+    nyquist = FS / 2
+    for k, phase in cases:
+        data = np.loadtxt(folder / f"net{k}{phase}.dat")
         if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0):
-            raise BenchError(f"held{k}.dat: no valid noise spectrum")
+            raise BenchError(f"net{k}{phase}.dat: no valid noise spectrum")
         frequency, density = data[:, 0], data[:, 1] ** 2
-        nyquist = FS / 2
         low = frequency <= nyquist
         aliased = np.trapezoid(density[~low], frequency[~low])
         in_band_density = np.interp(band, frequency, density)
-        gain = np.abs(sampled_transfer(branches, k, band)) ** 2
+        gain = np.abs(sampled_transfer(branches, k, band, phase)) ** 2
         direct = np.trapezoid(in_band_density * gain, band)
         folded = aliased / nyquist * np.trapezoid(gain, band)
-        terms[f"ota{k}"] = direct + folded
+        print(f"ota{k}_ph{phase}_uvrms = {math.sqrt(direct + folded) * 1e6:.4g}")
+        terms[f"ota{k}"] = terms.get(f"ota{k}", 0.0) + direct + folded
     return terms
 
 

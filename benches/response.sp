@@ -9,11 +9,12 @@ Warlet response: multitone through the whole filter into the ADC load
 
 * 12 us to settle, then 400 clock periods on 20 kHz bins
 .tran 2.5n 62.2u
-.meas tran power_mw avg par('-i(vdd)*v(vdd)*1000') from=12u to=62u
 
 .control
 save v(smp) v(adcp) v(adcn) i(vdd) v(vdd)
 run
+let supply_mw = -i(vdd)*v(vdd)*1000
+meas tran power_mw avg supply_mw from=12u to=62u
 let vout = v(adcp) - v(adcn)
 wrdata response.dat v(smp) vout
 .endc

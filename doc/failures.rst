@@ -52,3 +52,17 @@ Benches
   only.
 - **Simulation time.** With reltol = 1e-4 and Gear integration a 0.5 us slice of the whole filter took 31 s
   of analysis against 6 s with the defaults. The benches run with the defaults.
+- **ADC reset inside the read window.** The first response run at tt gave a flat gain of -4.45 dB with the
+  right shape (ripple 0.12 dB, attenuation 47 and 41 dB), while V3 itself, sampled at the end of phi1, came
+  through within 0.1 dB of the ideal response. The bench's ADC reset gate followed smp's fall after about
+  0.3 ns, so the sample taken 1 ns after the edge was already half discharged. Fix: the reset is delayed by
+  three slow inverters and now starts 7.2 ns (tt) and 5.4 ns (ff_cold) after the edge.
+- **Power measure voided the response run.** A ``.meas`` with ``par()`` needs a node that the control
+  block's ``save`` list dropped, and the failed measure voided the run. Fix: the supply power is measured in
+  the control block from a vector.
+- **Noise of OTA 2 read as zero.** The first noise bench took every OTA from its held network only. OTA 2's
+  output is read only by direct branches, which take it at the end of phi2, so its held noise reached no
+  branch and its term was zero. Fix: each OTA's noise is taken in both phase networks. The phi2 sample
+  reaches the direct and unswitched branches, and, frozen on the integrating capacitor, the delayed branches
+  and the ADC. The held network adds its own noise to the latter. This counts the phi2 sample twice where the
+  held network also carries it, so the estimate errs high.

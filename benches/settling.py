@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Residual at 54 ns of a full-scale step of every OTA in its phase networks, and of the ADC kick on OTA 3."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.coefficients import read_table  # noqa: E402
+from networks import HALVES, OPTIONS, network  # noqa: E402
+from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
+
+SWING_V = 0.35            # per side
+START_NS = 10.0
+READ_NS = 54.0
+END_NS = 400.0
+TAIL_NS = 300.0
+PULSE_NS = 1.0
+UNIT_UM = 5              # side of a MIM unit
+CM_LIMIT_V = 0.020
+CASES = [(1, 2), (2, 2), (3, 2), (3, 1)]
+
+
+def integrating_units(branches, k):
+    for branch in branches:
+        if branch.kind == "integrating" and branch.integrator == k:
+            return branch.value
+    raise BenchError(f"no integrating capacitor for OTA {k} in the branch table")
+
+
+def step_sources(branches, k):
+    """Charge pulses at the summing nodes, opposite on the two sides."""
+    # A step of the whole swing in one dump is more than a passband signal moves an integrator in one period.
+    # The charge is written with the kit's MIM parameters, so the step stays at the full swing at every cap corner.
+    side = f"({UNIT_UM}+sw_cap_mim_dw*1e6)"
+    amps = f"{SWING_V}*{integrating_units(branches, k):g}*sw_cap_mim_ca*{side}*{side}/{PULSE_NS}e-9"
+    edge = 0.1
+    timing = f"{START_NS}n {edge}n {edge}n {PULSE_NS - edge}n 1"
+    return [f"istep_p 0 sum_p pulse(0 {{{amps}}} {timing})",
+            f"istep_n 0 sum_n pulse(0 {{-{amps}}} {timing})"]
+
+
+def adc_kick(body):
+    """Put the ADC capacitors of the hold network on their own take and reset switches."""
+    for half in HALVES:
+        fixed = f"xs_adc_{half} out{half} adc_{half} on 0 vdd 0 warlet_tg"
+        if body.count(fixed) != 1:
+            raise BenchError(f"the hold network of OTA 3 has no ADC switch '{fixed}'")
+        body = body.replace(fixed, f"xs_adc_{half} out{half} adc_{half} take take_b vdd 0 warlet_tg\n"
+                                   f"xreset_adc_{half} adc_{half} vcm reset reset_b vdd 0 warlet_tg")
+    # Reset opens 1 ns before the take switch closes, so the two never conduct together.
+    release, edge = START_NS - 1.0, 0.2
+    return body + "\n".join([
+        "* ADC TAKE AND RESET",
+        f"vtake take 0 pulse(0 {{vdd}} {START_NS}n {edge}n {edge}n 1u 2u)",
+        f"vtake_b take_b 0 pulse({{vdd}} 0 {START_NS}n {edge}n {edge}n 1u 2u)",
+        f"vreset reset 0 pulse({{vdd}} 0 {release}n {edge}n {edge}n 1u 2u)",
+        f"vreset_b reset_b 0 pulse(0 {{vdd}} {release}n {edge}n {edge}n 1u 2u)"]) + "\n"
+
+
+def held(settled):
+    """Settled values moved so that the tied operating point holds the output at the full swing."""
+    moved = dict(settled)
+    moved["out_p"] = settled["out_p"] + SWING_V
+    moved["out_n"] = settled["out_n"] - SWING_V
+    return moved
+
+
+def crossing(time, signal, level, direction):
+    past = np.nonzero((signal - level) * direction >= 0)[0]
+    if past.size == 0 or past[0] == 0:
+        raise BenchError(f"the output never crosses {level:.4f} V after the step")
+    i = past[0]
+    fraction = (level - signal[i - 1]) / (signal[i] - signal[i - 1])
+    return time[i - 1] + fraction * (time[i] - time[i - 1])
+
+
+def main():
+    header, netlist, folder = environment()
+    branches = read_table(ROOT / "model/branches.csv")
+    settled = settle(folder, header, netlist)
+
+    # PHASE NETWORKS
+    lines = [preamble("* steps in the phase networks", header, netlist, parents=False), OPTIONS,
+             ".options num_threads=1 reltol=1e-4"]
+    for k, phase in CASES:
+        name = f"step{k}{phase}"
+        start = settled[(k, phase)] if phase == 2 else held(settled[(k, phase)])
+        body = network(branches, k, phase, start)
+        body = body + "\n".join(step_sources(branches, k)) + "\n" if phase == 2 else adc_kick(body)
+        lines += [f".subckt {name} anchor", body, f".ends {name}", f"x{name} 0 {name}"]
+    stop = START_NS + END_NS
+    control = [".control", f"tran 0.05n {stop}n 0 0.1n"]
+    vectors = []
+    for k, phase in CASES:
+        x = f"xstep{k}{phase}"
+        control += [f"let dm_{k}{phase} = v({x}.outp)-v({x}.outn)", f"let cm_{k}{phase} = (v({x}.outp)+v({x}.outn))/2"]
+        vectors += [f"dm_{k}{phase}", f"cm_{k}{phase}"]
+    control += [f"wrdata steps.dat {' '.join(vectors)}", ".endc"]
+    text = "\n".join(lines + control)
+    text = text.replace("{dm_p}", "0").replace("{dm_n}", "0").replace("{cm}", "0")
+    log = run(folder, "steps", text)
+    if "transient op" in log.lower():
+        raise BenchError("the operating point converged only through ngspice's transient fallback; see steps.log")
+
+    data = np.loadtxt(folder / "steps.dat")
+    if data.ndim != 2 or data.shape[1] != 4 * len(CASES) or not np.all(np.isfinite(data)):
+        raise BenchError(f"steps.dat: expected {4 * len(CASES)} finite columns")
+    time = data[:, 0] * 1e9
+    if time[-1] < stop - 0.01:
+        raise BenchError(f"steps.dat ends at {time[-1]:.1f} ns, before {stop:.0f} ns")
+
+    # RESIDUALS
+    worst = {}
+    for index, (k, phase) in enumerate(CASES):
+        dm, cm = data[:, 4 * index + 1], data[:, 4 * index + 3]
+        before, after, tail, end = np.interp([START_NS - 1.0, START_NS + READ_NS, START_NS + TAIL_NS, stop], time, dm)
+        moved = cm[0] - settled[(k, phase)]["outcm"]
+        if abs(moved) > CM_LIMIT_V:
+            raise BenchError(f"OTA {k}, phase {phase}: operating-point output CM is {moved * 1e3:.1f} mV from the settled transient")
+        if phase == 2:
+            step = end - before
+        else:
+            # The kick leaves the held value in place, so the residual is taken against the held output.
+            step = end
+            kicked = dm[time >= START_NS]
+            print(f"kick_ota{k}_ph{phase}_mv = {np.max(np.abs(kicked - end)) * 1e3:.4g}")
+        if not 0.5 * 2 * SWING_V < abs(step) < 1.5 * 2 * SWING_V:
+            raise BenchError(f"OTA {k}, phase {phase}: step of {step * 1e3:.0f} mV, not the {2 * SWING_V * 1e3:.0f} mV intended")
+        residual = abs(after - end) / abs(step) * 100
+        print(f"step_ota{k}_ph{phase}_mv = {step * 1e3:.4g}")
+        print(f"residual_ota{k}_ph{phase}_pct = {residual:.4g}")
+        print(f"tail_ota{k}_ph{phase}_pct = {abs(end - tail) / abs(step) * 100:.3g}")
+        if phase == 2:
+            window = time >= START_NS
+            rise = [crossing(time[window], dm[window], before + fraction * step, np.sign(step)) for fraction in (0.1, 0.9)]
+            print(f"rise_10_90_ota{k}_ph{phase}_ns = {rise[1] - rise[0]:.4g}")
+        worst[k] = max(residual, worst.get(k, 0.0))
+    for k in sorted(worst):
+        print(f"settle_ota{k}_pct = {worst[k]:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    main_guard(main)
