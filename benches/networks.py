@@ -24,7 +24,7 @@ def switch_states(phase):
             "phi2": low if first else high, "phi2b": high if first else low}
 
 
-# ngspice's default gmin of 1 pS would carry 0.4 pA through each 1 Tohm tie and move its node by 0.4 V.
+# ngspice's default gmin of 1 pS would load every capacitor-only node far more than its tie does.
 OPTIONS = ".options gmin=1e-16"
 
 
@@ -33,9 +33,11 @@ def network(branches, integrator, phase, settled):
     each as a series voltage source and a shunt current source for Middlebrook's two measurements.
 
     settled holds the voltages that a clocked transient left at the summing nodes, the CMFB node and the outputs.
-    Each of the first three sees only capacitors and gates, so it is tied through 1 Tohm to its settled value
-    moved by its output's departure from the settled output. That gives .op the DC feedback that the switched
-    capacitors give the clocked circuit, and it is open at every frequency of the loop-gain sweep."""
+    Each of the first three sees only capacitors and gates, so it is tied through 100 Gohm to its settled value
+    moved by the output's departure from the settled output, differential for the summing nodes and common mode
+    for the CMFB node. That gives .op the DC feedback that the switched capacitors give the clocked circuit, and
+    it is open at every frequency of the loop-gain sweep. The summing nodes' common mode stays at its settled
+    value, because following the output common mode would let .op latch both outputs at the supply."""
     lines = ["* SUPPLY, BIAS AND STATIC CLOCKS",
              "vdd vdd 0 {vdd}",
              "vreference vcm 0 {vdd/2}",
@@ -57,19 +59,22 @@ def network(branches, integrator, phase, settled):
               "iinject_cm 0 cmfb dc 0 ac 0",
               "",
               "* DC PATHS OF CAPACITOR-ONLY NODES",
-              f"bsettled_sum_p settled_sum_p 0 v = {settled['sum_p']:.6f} + v(outp) - {settled['out_p']:.6f}",
-              f"bsettled_sum_n settled_sum_n 0 v = {settled['sum_n']:.6f} + v(outn) - {settled['out_n']:.6f}",
+              f"bdeparture departure 0 v = (v(outp) - v(outn) - {settled['out_p'] - settled['out_n']:.6f})/2",
+              f"bsettled_sum_p settled_sum_p 0 v = {settled['sum_p']:.6f} + v(departure)",
+              f"bsettled_sum_n settled_sum_n 0 v = {settled['sum_n']:.6f} - v(departure)",
               f"bsettled_cmfb settled_cmfb 0 v = {settled['cmfb']:.6f} + (v(outp) + v(outn))/2 - {settled['outcm']:.6f}"]
     # Junction leakage at 85 C reaches about 9 pA a node, which a plain 1 Tohm tie would turn into 9 V. Each tie
     # is therefore bootstrapped: its far end follows the node, plus a servo term through a 1e-13 Hz low-pass, so
-    # .op holds the node at its settled value and no current flows through the tie at any swept frequency. The
-    # low-pass resistor is large and its capacitor modest, so a transient step stays well conditioned.
+    # .op holds the node near its settled value and no current flows through the tie at any swept frequency.
+    # The tie is 100 Gohm with a servo gain of 100, which leaves 9 mV at 9 pA. A stiffer servo kept .op from
+    # converging at ff_cold. The low-pass resistor is large and its capacitor modest, so a transient stays well
+    # conditioned.
     for node in ("sum_p", "sum_n", "cmfb"):
-        lines += [f"bservo_{node} servo_{node} 0 v = 1e4 * (v(settled_{node}) - v({node}))",
+        lines += [f"bservo_{node} servo_{node} 0 v = 100 * (v(settled_{node}) - v({node}))",
                   f"rservo_{node} servo_{node} servo_slow_{node} 1e15",
                   f"cservo_{node} servo_slow_{node} 0 1e-3",
                   f"btie_{node} tie_{node} 0 v = v({node}) + v(servo_slow_{node})",
-                  f"rsettled_{node} {node} tie_{node} 1e12"]
+                  f"rsettled_{node} {node} tie_{node} 1e11"]
     lines += ["", "* OTHER INTEGRATORS, HELD AT THEIR BIAS (their summing nodes sit at vcmi)",
               "vother_out other_out 0 {vdd/2}"]
 
@@ -122,3 +127,10 @@ def network(branches, integrator, phase, settled):
     lines += ["", "* ESTIMATED WIRE LOADS"]
     lines += [f"cwire_{node} {node} 0 {farads * 1e15:.1f}f" for node, farads in load.items()]
     return "\n".join(lines) + "\n"
+
+
+def nodesets(instance, settled):
+    """A first guess at the settled levels of one phase network, for .op at the cold corners."""
+    guess = {"outp": settled["out_p"], "outn": settled["out_n"], "sum_p": settled["sum_p"], "sum_n": settled["sum_n"],
+             "cmfb": settled["cmfb"], "cmfb_gate": settled["cmfb"]}
+    return ".nodeset " + " ".join(f"v({instance}.{node})={value:.6f}" for node, value in guess.items())

@@ -2,6 +2,7 @@
 """In-band output noise estimate: each OTA's .noise in its phase networks, held one included, plus the kT/C of every switched branch."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -10,12 +11,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import FS, charge_response, read_table, system  # noqa: E402
-from networks import OPTIONS, network  # noqa: E402
-from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
+from networks import OPTIONS, network, nodesets  # noqa: E402
+from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle, values  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 UNIT_F = 2e-15 * 5.15 * 5.15          # 5 x 5 um MIM unit at its typical density and edge growth
 BAND_HZ = (0.0, 400e3)
+CM_LIMIT_V = 0.020
 EVENTS = {"direct": 2, "delayed": 2, "floating": 1}   # samplings a period that leave kT/C behind
 
 
@@ -44,18 +46,27 @@ def sampled_transfer(branches, integrator, frequencies, phase):
 
 def ota_terms(branches, folder, header, netlist, settled, temperature):
     """In-band output noise power of each OTA, from its network in each phase."""
+    # One deck a network, because the six operating points solved together fail to converge at ff_cold.
     cases = [(k, phase) for k in (1, 2, 3) for phase in (1, 2)]
-    lines = [preamble("* phase networks for noise", header, netlist, parents=False), OPTIONS]
     for k, phase in cases:
+        x = f"xnet{k}{phase}"
         body = network(branches, k, phase, settled[(k, phase)]).replace("{dm_p}", "1").replace("{dm_n}", "0").replace("{cm}", "0")
-        lines += [f".subckt net{k}{phase} anchor", body, f".ends net{k}{phase}", f"xnet{k}{phase} 0 net{k}{phase}"]
-    lines += [".control"]
-    for number, (k, phase) in enumerate(cases):
-        lines += [f"noise v(xnet{k}{phase}.outp,xnet{k}{phase}.outn) v.xnet{k}{phase}.vinject_p dec 40 1 2g",
-                  f"setplot noise{2 * number + 1}",
-                  f"wrdata net{k}{phase}.dat onoise_spectrum"]
-    lines += [".endc"]
-    run(folder, "phases", "\n".join(lines))
+        lines = [preamble(f"* OTA {k} noise in phase {phase}", header, netlist, parents=False), OPTIONS,
+                 f".subckt net{k}{phase} anchor", body, f".ends net{k}{phase}", f"{x} 0 net{k}{phase}",
+                 nodesets(x, settled[(k, phase)]),
+                 ".control", "op", f"let outcm = (v({x}.outp)+v({x}.outn))/2", "print outcm",
+                 f"noise v({x}.outp,{x}.outn) v.{x}.vinject_p dec 40 1 2g", "setplot noise1",
+                 f"wrdata net{k}{phase}.dat onoise_spectrum", ".endc"]
+        log = run(folder, f"net{k}{phase}", "\n".join(lines))
+        if "transient op" in log.lower():
+            raise BenchError(f"OTA {k}, phase {phase}: the operating point converged only through ngspice's transient fallback")
+        op_cm = values(log).get("outcm")
+        if op_cm is None:
+            raise BenchError(f"no output common mode for OTA {k} in phase {phase}; see net{k}{phase}.log")
+        moved = op_cm - settled[(k, phase)]["outcm"]
+        print(f"op_cm_error_ota{k}_ph{phase}_mv = {moved * 1e3:.3f}")
+        if abs(moved) > CM_LIMIT_V:
+            raise BenchError(f"OTA {k}, phase {phase}: operating-point output CM {op_cm:.4f} V is {moved * 1e3:.1f} mV from the settled transient")
     terms = {}
     band = band_grid()
     nyquist = FS / 2
@@ -92,7 +103,6 @@ def ktc_terms(branches, temperature):
 
 def main():
     header, netlist, folder = environment()
-    import os
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temperature):
         raise BenchError("SIGNOFF_TEMP is not set")

@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
-from networks import HALVES, OPTIONS, network  # noqa: E402
+from networks import HALVES, OPTIONS, network, nodesets  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
 SWING_V = 0.35            # per side
@@ -82,40 +82,37 @@ def main():
     branches = read_table(ROOT / "model/branches.csv")
     settled = settle(folder, header, netlist)
 
-    # PHASE NETWORKS
-    lines = [preamble("* steps in the phase networks", header, netlist, parents=False), OPTIONS,
-             ".options num_threads=1 reltol=1e-4"]
+    # PHASE NETWORKS, ONE DECK EACH
+    # Solved together, the operating points fail to converge at ff_cold, although each converges alone.
+    stop = START_NS + END_NS
+    columns = []
     for k, phase in CASES:
         name = f"step{k}{phase}"
+        x = f"x{name}"
         start = settled[(k, phase)] if phase == 2 else held(settled[(k, phase)])
         body = network(branches, k, phase, start)
         body = body + "\n".join(step_sources(branches, k)) + "\n" if phase == 2 else adc_kick(body)
-        lines += [f".subckt {name} anchor", body, f".ends {name}", f"x{name} 0 {name}"]
-    stop = START_NS + END_NS
-    control = [".control", f"tran 0.05n {stop}n 0 0.1n"]
-    vectors = []
-    for k, phase in CASES:
-        x = f"xstep{k}{phase}"
-        control += [f"let dm_{k}{phase} = v({x}.outp)-v({x}.outn)", f"let cm_{k}{phase} = (v({x}.outp)+v({x}.outn))/2"]
-        vectors += [f"dm_{k}{phase}", f"cm_{k}{phase}"]
-    control += [f"wrdata steps.dat {' '.join(vectors)}", ".endc"]
-    text = "\n".join(lines + control)
-    text = text.replace("{dm_p}", "0").replace("{dm_n}", "0").replace("{cm}", "0")
-    log = run(folder, "steps", text)
-    if "transient op" in log.lower():
-        raise BenchError("the operating point converged only through ngspice's transient fallback; see steps.log")
-
-    data = np.loadtxt(folder / "steps.dat")
-    if data.ndim != 2 or data.shape[1] != 4 * len(CASES) or not np.all(np.isfinite(data)):
-        raise BenchError(f"steps.dat: expected {4 * len(CASES)} finite columns")
-    time = data[:, 0] * 1e9
-    if time[-1] < stop - 0.01:
-        raise BenchError(f"steps.dat ends at {time[-1]:.1f} ns, before {stop:.0f} ns")
+        lines = [preamble(f"* OTA {k}, step in phase {phase}", header, netlist, parents=False), OPTIONS,
+                 ".options num_threads=1",
+                 f".subckt {name} anchor", body, f".ends {name}", f"{x} 0 {name}", nodesets(x, start),
+                 ".control", f"tran 0.05n {stop}n 0 0.1n",
+                 f"let dm = v({x}.outp)-v({x}.outn)", f"let cm = (v({x}.outp)+v({x}.outn))/2",
+                 f"wrdata {name}.dat dm cm", ".endc"]
+        text = "\n".join(lines).replace("{dm_p}", "0").replace("{dm_n}", "0").replace("{cm}", "0")
+        log = run(folder, name, text)
+        if "transient op" in log.lower():
+            raise BenchError(f"the operating point converged only through ngspice's transient fallback; see {name}.log")
+        data = np.loadtxt(folder / f"{name}.dat")
+        if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
+            raise BenchError(f"{name}.dat: expected 4 finite columns")
+        if data[-1, 0] * 1e9 < stop - 0.01:
+            raise BenchError(f"{name}.dat ends at {data[-1, 0] * 1e9:.1f} ns, before {stop:.0f} ns")
+        columns.append(data)
 
     # RESIDUALS
     worst = {}
-    for index, (k, phase) in enumerate(CASES):
-        dm, cm = data[:, 4 * index + 1], data[:, 4 * index + 3]
+    for (k, phase), data in zip(CASES, columns):
+        time, dm, cm = data[:, 0] * 1e9, data[:, 1], data[:, 3]
         before, after, tail, end = np.interp([START_NS - 1.0, START_NS + READ_NS, START_NS + TAIL_NS, stop], time, dm)
         moved = cm[0] - settled[(k, phase)]["outcm"]
         if abs(moved) > CM_LIMIT_V:

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
-from networks import OPTIONS, network  # noqa: E402
+from networks import OPTIONS, network, nodesets  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle, values  # noqa: E402
 
 CM_LIMIT_V = 0.020
@@ -47,71 +47,63 @@ def read_loops(path, count):
     return data[:, 0], [data[:, 3 * n + 1] + 1j * data[:, 3 * n + 2] for n in range(count)]
 
 
+def loop_deck(branches, header, netlist, k, phase, settled):
+    """One phase network with its operating point and the four AC sweeps of Middlebrook's method."""
+    x = f"xloop{k}{phase}"
+    lines = [preamble(f"* OTA {k} in phase {phase}", header, netlist, parents=False), OPTIONS,
+             f".subckt loop{k}{phase} anchor", network(branches, k, phase, settled), f".ends loop{k}{phase}",
+             f"{x} 0 loop{k}{phase}", nodesets(x, settled)]
+    control = [".control", "op", f"let outcm = (v({x}.outp)+v({x}.outn))/2", "print outcm"]
+    sources = {("dm", "v"): ("vinject_p", "vinject_n"), ("dm", "i"): ("iinject_p", "iinject_n"),
+               ("cm", "v"): ("vinject_cm",), ("cm", "i"): ("iinject_cm",)}
+    expressions = {("dm", "v"): f"-(v({x}.sum_p)-v({x}.sum_n))/(v({x}.gate_p)-v({x}.gate_n))",
+                   ("dm", "i"): f"(1 - (i(v.{x}.vinject_p)-i(v.{x}.vinject_n))/2)/((i(v.{x}.vinject_p)-i(v.{x}.vinject_n))/2)",
+                   ("cm", "v"): f"-v({x}.cmfb)/v({x}.cmfb_gate)",
+                   ("cm", "i"): f"(1 - i(v.{x}.vinject_cm))/i(v.{x}.vinject_cm)"}
+
+    # Four sweeps: voltage then current injection, differential then common mode.
+    for run_key in sources:
+        for key, names in sources.items():
+            for name in names:
+                control.append(f"alter @{name[0]}.{x}.{name}[acmag] = {1 if key == run_key else 0}")
+        control += ["ac dec 40 10k 3g", f"let loop = {expressions[run_key]}",
+                    f"wrdata loop{k}{phase}_{run_key[0]}_{run_key[1]}.dat loop"]
+    control.append(".endc")
+    text = "\n".join(lines + control)
+    return text.replace("{dm_p}", "1").replace("{dm_n}", "1 180").replace("{cm}", "0")
+
+
 def main():
     header, netlist, folder = environment()
     branches = read_table(ROOT / "model/branches.csv")
     settled = settle(folder, header, netlist)
 
-    # PHASE NETWORKS
+    # PHASE NETWORKS, ONE DECK EACH
+    # Solved together, the six operating points fail to converge at ff_cold, although each converges alone.
     cases = [(k, phase) for k in (1, 2, 3) for phase in (1, 2)]
-    lines = [preamble("* phase networks", header, netlist, parents=False), OPTIONS]
+    loops = {"dm": [], "cm": []}
     for k, phase in cases:
-        lines += [f".subckt loop{k}{phase} anchor", network(branches, k, phase, settled[(k, phase)]), f".ends loop{k}{phase}",
-                  f"xloop{k}{phase} 0 loop{k}{phase}"]
-    control = [".control", "op"]
-    control += [f"let outcm_{k}{phase} = (v(xloop{k}{phase}.outp)+v(xloop{k}{phase}.outn))/2" for k, phase in cases]
-    control += [f"print outcm_{k}{phase}" for k, phase in cases]
-    # Four sweeps: voltage then current injection, differential then common mode.
-    runs = [("dm", "v"), ("dm", "i"), ("cm", "v"), ("cm", "i")]
-    sources = {("dm", "v"): ("vinject_p", "vinject_n"), ("dm", "i"): ("iinject_p", "iinject_n"),
-               ("cm", "v"): ("vinject_cm",), ("cm", "i"): ("iinject_cm",)}
-    for run_key in runs:
-        for k, phase in cases:
-            for key, names in sources.items():
-                for name in names:
-                    control.append(f"alter @{name[0]}.xloop{k}{phase}.{name}[acmag] = {1 if key == run_key else 0}")
-        control.append("ac dec 40 10k 3g")
-        vectors = []
-        for k, phase in cases:
-            x = f"xloop{k}{phase}"
-            if run_key == ("dm", "v"):
-                expression = f"-(v({x}.sum_p)-v({x}.sum_n))/(v({x}.gate_p)-v({x}.gate_n))"
-            elif run_key == ("dm", "i"):
-                expression = f"(1 - (i(v.{x}.vinject_p)-i(v.{x}.vinject_n))/2)/((i(v.{x}.vinject_p)-i(v.{x}.vinject_n))/2)"
-            elif run_key == ("cm", "v"):
-                expression = f"-v({x}.cmfb)/v({x}.cmfb_gate)"
-            else:
-                expression = f"(1 - i(v.{x}.vinject_cm))/i(v.{x}.vinject_cm)"
-            control.append(f"let t{run_key[0]}{run_key[1]}{k}{phase} = {expression}")
-            vectors.append(f"t{run_key[0]}{run_key[1]}{k}{phase}")
-        control.append(f"wrdata loops_{run_key[0]}_{run_key[1]}.dat {' '.join(vectors)}")
-    control.append(".endc")
-    text = "\n".join(lines + control)
-    text = text.replace("{dm_p}", "1").replace("{dm_n}", "1 180").replace("{cm}", "0")
-    log = run(folder, "loops", text)
-    if "Transient op" in log or "transient op" in log.lower():
-        raise BenchError("the operating point converged only through ngspice's transient fallback; see loops.log")
-    found = values(log)
-
-    # OPERATING POINT AGAINST THE SETTLED TRANSIENT
-    for k, phase in cases:
-        op_cm = found.get(f"outcm_{k}{phase}")
+        name = f"loop{k}{phase}"
+        log = run(folder, name, loop_deck(branches, header, netlist, k, phase, settled[(k, phase)]))
+        if "transient op" in log.lower():
+            raise BenchError(f"OTA {k}, phase {phase}: the operating point converged only through ngspice's transient fallback; see {name}.log")
+        op_cm = values(log).get("outcm")
         if op_cm is None:
-            raise BenchError(f"no output common mode for OTA {k} in phase {phase}; see loops.log")
+            raise BenchError(f"no output common mode for OTA {k} in phase {phase}; see {name}.log")
+
+        # OPERATING POINT AGAINST THE SETTLED TRANSIENT
         moved = op_cm - settled[(k, phase)]["outcm"]
         print(f"op_cm_error_ota{k}_ph{phase}_mv = {moved * 1e3:.3f}")
         if abs(moved) > CM_LIMIT_V:
             raise BenchError(f"OTA {k}, phase {phase}: operating-point output CM {op_cm:.4f} V is {moved * 1e3:.1f} mV from the settled transient")
+        for mode in ("dm", "cm"):
+            frequency, (by_voltage,) = read_loops(folder / f"{name}_{mode}_v.dat", 1)
+            _, (by_current,) = read_loops(folder / f"{name}_{mode}_i.dat", 1)
+            loops[mode].append(middlebrook(by_voltage, by_current))
 
     # MARGINS, THE WORSE PHASE OF EACH
-    loops = {}
-    for mode in ("dm", "cm"):
-        frequency, by_voltage = read_loops(folder / f"loops_{mode}_v.dat", len(cases))
-        _, by_current = read_loops(folder / f"loops_{mode}_i.dat", len(cases))
-        loops[mode] = [middlebrook(tv, ti) for tv, ti in zip(by_voltage, by_current)]
-    dm_loops, cm_loops = loops["dm"], loops["cm"]
     worst = {}
-    for (k, phase), dm_gain, cm_gain in zip(cases, dm_loops, cm_loops):
+    for (k, phase), dm_gain, cm_gain in zip(cases, loops["dm"], loops["cm"]):
         for mode, gain in (("dm", dm_gain), ("cm", cm_gain)):
             try:
                 unity, margin = crossover(frequency, gain)

@@ -36,8 +36,10 @@ was eased by any fix.
      - Virtual grounds and CMFB nodes see only gates and capacitors, so .op floats them and the AC benches
        measure a dead bias point.
      - serious
-     - The stability and noise benches run a clocked transient of the whole filter first and tie every
-       summing node and CMFB node of the phase networks to its settled value through 1 TOhm.
+     - The stability, noise and step benches run a clocked transient of the whole filter first and tie every
+       summing node and CMFB node of the phase networks to its settled value. The plan's 1 TOhm tie turns the
+       9 pA of junction leakage at ss_hot into volts, so each tie is 100 GOhm, bootstrapped so that it
+       carries no current at any swept frequency, with a DC servo that holds its node within 9 mV.
      - ``stability`` and ``noise`` fail when an output common mode moves more than 20 mV from the transient
        or when the log shows a transient operating point.
    * - DR-4
@@ -69,8 +71,11 @@ was eased by any fix.
    * - DR-8
      - 54 ns less 10 ns of slewing settles only to 0.19 % at tau = 7 ns.
      - minor
-     - tau <= 5.8 ns is the OTA target. The first-cut OTA gives beta.GBW of 30 MHz at beta 0.5 and 3 pF.
-     - The step bench in the phase networks is not built yet and stands in the pending list.
+     - tau <= 5.8 ns is the OTA target. The first-cut OTA misses it: the step bench reads tau of 9.3 and
+       9.5 ns for OTAs 1 and 2 at ss_hot, and about 1 % left at 54 ns. The response rows hold at every corner
+       run so far, because a passband signal moves an integrator far less than a full-scale step.
+     - ``settling`` at every corner: a full-scale step in each OTA's integrating network, and the ADC kick on
+       OTA 3 in hold, read at 54 ns (rows ``settle_ota1`` to ``settle_ota3``, project rows at 0.05 %).
    * - DR-9
      - The sign-off budget exceeds an hour on two cores.
      - moderate
@@ -79,8 +84,9 @@ was eased by any fix.
    * - DR-10
      - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
      - minor
-     - Samples are read 1 ns after the falling edge of smp, and the ADC capacitor is reset only from 3 ns
-       after it.
+     - Samples are read 1 ns after the falling edge of smp, and the bench's ADC capacitor is reset only from
+       5.4 ns (ff_cold) to 7.2 ns (tt) after it. A reset that followed the edge by 0.3 ns read the passband
+       4.5 dB low.
      - ``model/tones.py`` finds the edges, tested in ``tests/test_tones.py``. The response, hd3 and offset
        benches read their samples that way.
    * - R2-1

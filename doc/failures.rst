@@ -66,3 +66,21 @@ Benches
   reaches the direct and unswitched branches, and, frozen on the integrating capacitor, the delayed branches
   and the ADC. The held network adds its own noise to the latter. This counts the phi2 sample twice where the
   held network also carries it, so the estimate errs high.
+- **Operating point voided at ss_cold.** The whole-filter operating point at ss_cold passed through a
+  Newton step in which the body term of the kit's xhigh_po resistor overflowed. ngspice printed an error and
+  recovered by gmin stepping, but an error voids the run. Fix: ``benches/harness.inc`` gives every node a
+  1 TOhm shunt and the bias nodes a first guess, and holds the CMFB nodes and the outputs at their settled
+  levels until the transient starts. The command benches also let a recovered overflow of that one kind
+  through, and only when gmin stepping completed.
+- **Ties lost to leakage at ss_hot.** About 9 pA leaves each summing node at 85 C, which a plain 1 TOhm tie
+  turns into 9 V, and .op latched both outputs at the supply. Fix: each tie is bootstrapped (its far end
+  follows the node) and carries a servo term through a 1e-13 Hz low-pass, so it holds the node within 9 mV at
+  DC and carries no current at any swept frequency. The tie is 100 GOhm with a servo gain of 100.
+- **Phase networks at ff_cold.** Solved in one deck, the six phase networks' operating point fell back to
+  ngspice's transient method and put the output common modes 60 to 200 mV off, although each network
+  converged alone. The summing nodes' tie also followed the output common mode, which let .op latch both
+  outputs at the supply. Fix: one deck a network, each with a first guess at its settled levels, and the
+  summing-node ties follow only the differential output. Servo gains of 1e4 and 1e3 through 1 TOhm, and
+  reltol = 1e-4, each kept some operating point from converging, so the servo gain is 100 through 100 GOhm and
+  the step bench runs at the default reltol with a 0.1 ns step ceiling. At tt the default reltol moves its
+  residuals by at most 0.002 percentage points against reltol = 1e-4.
