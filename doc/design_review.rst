@@ -79,8 +79,10 @@ was eased by any fix.
    * - DR-9
      - The sign-off budget exceeds an hour on two cores.
      - moderate
-     - Short benches carry the faults. Each bench's CPU time is recorded in the README.
-     - CI prints its wall time.
+     - Short benches carry the faults. Each bench's CPU time at tt is recorded in the README: response
+       5.6 min, hd3 2.9 min, startup 2.6 min, offset 64 s a sample, the AC and step benches under 40 s.
+     - CI prints its wall time. The run on two cores under ``taskset -c 0,1`` is not made yet and stands in
+       the pending list.
    * - DR-10
      - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
      - minor
