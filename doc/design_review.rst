@@ -97,7 +97,9 @@ was eased by any fix.
      - serious
      - ``benches/networks.py`` builds each phase network from the branch table. OTA 2 on phi1 has no I2
        load and its input branches are off its summing nodes.
-     - ``stability``, rows ``pm_ota2`` and ``pm_cm_ota2`` from the worse phase.
+     - ``stability``, rows ``pm_ota2`` and ``pm_cm_ota2`` from the worse phase, and the project rows
+       ``pm_ota2_hold`` and ``pm_cm_ota2_hold`` on phi1 alone (73 to 76 and 83 to 85 degrees over the four
+       corners).
    * - R2-2
      - A CMFB that latches an output at a wrong level still passes a settle time measured to its own final
        value.
