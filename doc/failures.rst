@@ -37,6 +37,18 @@ Switches and amplifiers
   1.06 mV, against the 0.8 mV target for OTA 1. Cause: the input pair (0.86 mV) dominates, and twice its
   area would give about 2 pF per input and a lower feedback factor. The target for OTAs 2 and 3 is met.
 
+- **Output common mode off vcm.** With sense and refresh capacitors of 150 fF the settled output common modes
+  sat up to 25 mV above vcm at ff_cold (18 mV at tt in the start-up bench), so the start-up row counted the
+  filter as never settled there. Switch charge injection was ruled out: ideal CMFB switches made the error
+  slightly larger. The cause is the 3.4 pF of sink gates on the CMFB node, which take about 7 fC in one phase
+  and give it back in the other. Against only 300 fF of sense capacitance that moves the output common mode
+  by about Cgate/(2 Csense) times the change of the CMFB node. Fix: sense capacitors of 1 pF and refresh
+  capacitors of 500 fF. The start-up bench now reads -4.6 to +6.6 mV over the four corners. The outputs
+  carry 1 pF more each, and the common-mode margin of OTA 2 at tt fell from 83 to 72 degrees. The extra load
+  also slows every OTA: the step residual at 54 ns rose from 0.18 to 1.0 % for OTA 1 at tt and from 0.93 to
+  3.1 % at ss_hot, and the ripple at ss_hot from 0.11 to 0.13 dB. The response rows still hold, and the
+  start-up row is a limit of the specification, so the larger capacitors stay.
+
 Benches
 -------
 
@@ -44,7 +56,7 @@ Benches
   in which every CMFB node and summing node sees only capacitors. The CMFB nodes came out at 0.04 V, the
   outputs at the supply and the summing nodes below ground, and the filter was still recovering after 4 us.
   Fix: the benches hold the integrator clear for the first 2 us, as the sequencer does after wake-up, and the
-  CMFB refresh capacitors were raised from 50 fF to 150 fF so that the CMFB level settles against the 3 pF
+  CMFB refresh capacitors were raised from 50 fF to 150 fF (later 500 fF, see the common-mode entry above) so that the CMFB level settles against the 3 pF
   of sink gates in about 13 periods instead of 38.
 - **Stability bench at a dead operating point.** Tying the summing and CMFB nodes of a phase network to
   fixed settled voltages left every loop open at DC, and the DR-3 check stopped the run with the outputs at
