@@ -71,9 +71,10 @@ was eased by any fix.
    * - DR-8
      - 54 ns less 10 ns of slewing settles only to 0.19 % at tau = 7 ns.
      - minor
-     - tau <= 5.8 ns is the OTA target. The first-cut OTA misses it: the step bench reads tau of 9.3 and
-       9.5 ns for OTAs 1 and 2 at ss_hot, and about 1 % left at 54 ns. The response rows hold at every corner
-       run so far, because a passband signal moves an integrator far less than a full-scale step.
+     - tau <= 5.8 ns is the OTA target. The first-cut OTA misses it: the step bench read tau of 9.3 and
+       9.5 ns for OTAs 1 and 2 at ss_hot, and since the CMFB sense capacitors grew to 1 pF it leaves about
+       3 % of a full-scale step at 54 ns there. The response rows still hold, because a passband signal
+       moves an integrator far less than a full-scale step, and the residual is mostly a linear error.
      - ``settling`` at every corner: a full-scale step in each OTA's integrating network, and the ADC kick on
        OTA 3 in hold, read at 54 ns (rows ``settle_ota1`` to ``settle_ota3``, project rows at 0.05 %).
    * - DR-9
