@@ -1,3 +1,5 @@
+.options num_threads=1
+
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
 vreference vcm_source 0 {vdd/2}

@@ -25,7 +25,7 @@ def switch_states(phase):
 
 
 # ngspice's default gmin of 1 pS would load every capacitor-only node far more than its tie does.
-OPTIONS = ".options gmin=1e-16"
+OPTIONS = ".options gmin=1e-16 num_threads=1"
 
 
 def network(branches, integrator, phase, settled):

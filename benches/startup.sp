@@ -5,6 +5,7 @@ Warlet startup: supply, reference and bias current rise from zero, then a tone
 .include ../cells/warlet_int3.spice
 .include adc_load.inc
 .param vdd=1.8
+.options num_threads=1
 
 * SUPPLIES RISING FROM ZERO IN 1 US
 vdd vdd 0 pwl(0 0 1u {vdd})
