@@ -96,3 +96,11 @@ Benches
   reltol = 1e-4, each kept some operating point from converging, so the servo gain is 100 through 100 GOhm and
   the step bench runs at the default reltol with a 0.1 ns step ceiling. At tt the default reltol moves its
   residuals by at most 0.002 percentage points against reltol = 1e-4.
+- **False operating point in one offset sample.** The first 25-sample offset run read a sigma of 8.0 mV,
+  against 4 mV, with 24 samples between -5.3 and +3.8 mV and sample 8 at -39 mV. In that sample the
+  operating point had put the vcmi divider's middle node near 7e8 V and vcmi at -0.79 V, so every summing
+  node sat below ground and the switch junctions conducted about 0.5 uA into each integrator. The body term
+  of the kit's xhigh_po resistor, 1.12 - 0.12 sqrt(1 + (k V)^2), turns negative above about 50 V across a
+  0.35 um resistor, which makes that false solution consistent. Fix: the benches hold the divider nodes at
+  their nominal levels during the operating point. A start from zero supply (the start-up bench) never
+  reaches the false state.
