@@ -30,8 +30,9 @@ was eased by any fix.
      - Offset targets of 0.8 mV (OTA 1) and 1.2 mV (OTAs 2 and 3). The gains computed from the branch table
        are 2.52, 1.25 and 1.28. The first-cut OTA reaches 1.06 mV, which meets the OTA 2 and 3 targets
        and misses the OTA 1 target, so the output budget rests on the offset bench.
-     - Offset bench at tt, 25 mismatch samples (row ``offset``). The model's offset gains and the run with a
-       known threshold shift are not built yet and stand in the pending list.
+     - Offset bench at tt, 25 mismatch samples (row ``offset``, sigma 2.53 mV in the CI run of commit
+       2e50018). The model's offset gains and the run with a known threshold shift are not built yet and stand
+       in the pending list.
    * - DR-3
      - Virtual grounds and CMFB nodes see only gates and capacitors, so .op floats them and the AC benches
        measure a dead bias point.
@@ -82,8 +83,8 @@ was eased by any fix.
      - moderate
      - Short benches carry the faults. Each bench's CPU time at tt is recorded in the README: response
        5.6 min, hd3 2.9 min, startup 2.6 min, offset 64 s a sample, the AC and step benches under 40 s.
-     - CI prints its wall time. The run on two cores under ``taskset -c 0,1`` is not made yet and stands in
-       the pending list.
+     - CI prints its wall time: 1259 s on 8 cores for commit 2e50018. The run on two cores under
+       ``taskset -c 0,1`` is not made yet and stands in the pending list.
    * - DR-10
      - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
      - minor

@@ -22,36 +22,37 @@ cascode bias block fed from a 10 uA bench current, and an array of 5 x 5 um cap_
 
 Every figure below comes from the transistor-level schematic netlists, with the capacitor array as
 schematic MIM units and estimated wire loads. Nothing is extracted yet and the behavioural model is not
-built, so no figure comes from either. The figures were printed by `signoff sim signoff/warlet.toml BENCH
---corner CORNER` on commit 8df5369 with the working-tree changes that followed it (bench numerics and the
-CMFB work are listed in `doc/failures.rst`), on 2026-12-23. The final `signoff run` of the same sources is
-the judge. The limits are those of the locked specification.
+built, so no figure comes from either. All figures are from the `signoff run` that `.ci/run` made on a clean
+clone of commit 2e50018 on 2026-12-24. It ended SIGNOFF OPEN, and `.ci/run` took 1259 s of wall time on 8 cores.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 100 kHz (dB) | +-0.3 at tt, +-0.5 | 0.043 | 0.019 | 0.029 | 0.056 |
-| ripple, 20 to 400 kHz (dB) | <= 0.3 | 0.107 | 0.110 | 0.120 | 0.108 |
-| attenuation at 1.4 MHz (dB) | >= 32 (38 stretch) | 46.7 | 47.4 | 46.7 | 46.6 |
-| attenuation at 2.5 MHz (dB) | >= 32 (38 stretch) | 41.0 | 40.7 | 41.0 | 41.2 |
-| HD3, 100 kHz, 1 Vpp (dBc) | <= -60 (-70 stretch) | -73.0 | -77.2 | -71.1 | -72.5 |
-| supply power (mW) | <= 3.2 at tt | 2.51 | 2.37 | 2.36 | 2.66 |
-| in-band noise estimate (uVrms) | <= 120 at tt and ss_hot | 88.7 | 96.2 | | |
-| output offset sigma (mV) | <= 4 at tt, 25 samples | OFFSET_TT | | | |
-| phase margin OTA 1, 2, 3 (deg) | >= 60 | 90.9, 74.2, 91.1 | 95.0, 74.5, 94.6 | 99.5, 75.8, 100.6 | 88.2, 73.4, 88.9 |
-| CM phase margin OTA 1, 2, 3 (deg) | >= 45 | 88.3, 83.5, 87.7 | 86.8, 82.7, 85.9 | 83.6, 83.5, 82.6 | 88.9, 85.1, 88.4 |
-| start-up (us) | <= 10 | STARTUP_TT | STARTUP_SS_HOT | STARTUP_SS_COLD | STARTUP_FF_COLD |
-| tone gain after start-up (dB) | +-0.5 | TONE_TT | TONE_SS_HOT | TONE_SS_COLD | TONE_FF_COLD |
+| gain at 100 kHz (dB) | +-0.3 at tt, +-0.5 | 0.034 | -0.037 | -0.046 | 0.058 |
+| ripple, 20 to 400 kHz (dB) | <= 0.3 | 0.105 | 0.125 | 0.126 | 0.107 |
+| attenuation at 1.4 MHz (dB) | >= 32 (38 stretch) | 47.0 | 48.1 | 47.1 | 46.6 |
+| attenuation at 2.5 MHz (dB) | >= 32 (38 stretch) | 40.9 | 40.6 | 40.9 | 41.1 |
+| HD3, 100 kHz, 1 Vpp (dBc) | <= -60 (-70 stretch) | -71.2 | -88.4 | -67.1 | -79.1 |
+| supply power (mW) | <= 3.2 at tt | 2.51 | | | |
+| in-band noise estimate (uVrms) | <= 120 at tt and ss_hot | 85.7 | 92.7 | | |
+| output offset sigma, 25 samples (mV) | <= 4 at tt | 2.53 | | | |
+| phase margin OTA 1, 2, 3 (deg) | >= 60 | 89.9, 80.0, 90.4 | 92.8, 80.4, 93.1 | 96.1, 81.3, 97.6 | 87.9, 79.4, 88.7 |
+| CM phase margin OTA 1, 2, 3 (deg) | >= 45 | 84.4, 72.1, 83.9 | 85.9, 72.3, 86.8 | 88.8, 72.7, 90.6 | 84.1, 71.9, 82.8 |
+| start-up (us) | <= 10 | 4.83 | 4.70 | 5.83 | 5.20 |
+| tone gain after start-up (dB) | +-0.5 | 0.034 | -0.042 | -0.056 | 0.057 |
 | worst Ron, signal gate / summing-node switch (Ohm) | <= 1500 / 1000 | 551 / 447 | 825 / 709 | 1254 / 483 | 362 / 282 |
-| step residual at 54 ns, OTA 1, 2, 3 (%) | <= 0.05 | 0.18, 0.28, 0.010 | 0.93, 1.11, 0.12 | 0.33, 0.33, 0.038 | 0.016, 0.034, 0.002 |
+| step residual at 54 ns, OTA 1, 2, 3 (%) | <= 0.05 | 1.01, 1.02, 0.23 | 3.12, 2.91, 1.18 | 1.67, 1.40, 0.82 | 0.16, 0.19, 0.02 |
 
-The model rows (gain sigma at 300 kHz and model agreement) and the sequencer rows have no bench yet, and
-`signoff/pending` lists them with every other open item. The step residual misses its 0.05 % target at
-ss_hot and, for OTAs 1 and 2, at tt and ss_cold, while every response row holds.
+The last three rows and the OTA 2 hold-phase margins (the same figures as OTA 2 above) are the project's own.
+The step residual misses its target at every corner but ff_cold, while every response row holds. The
+HD3 stretch goal is missed at ss_cold. The model rows (gain sigma at 300 kHz and model agreement) and the
+sequencer rows have no bench yet. `signoff/pending` lists all of these with every other open item.
 
 ### CPU time of the benches
 
-One corner (tt) each, single-threaded, measured with `/usr/bin/time` around `signoff sim` while other
-simulations shared the machine. The budget is the plan's.
+One corner (tt) each, single-threaded, measured with `/usr/bin/time` around `signoff sim` on 2026-12-23,
+before the CMFB capacitors grew to 1 pF, while other simulations shared the machine. The ff_cold runs of
+the transient decks take about three times as long (the start-up bench took 544 s there). The budget is the
+plan's.
 
 | bench | CPU | budget |
 |---|---|---|
@@ -63,8 +64,6 @@ simulations shared the machine. The budget is the plan's.
 | noise | 27 s | 1 min |
 | settling | 35 s | |
 | switch_ron | 1 s | |
-
-WALL_TIME
 
 ## Use
 
