@@ -83,8 +83,8 @@ was eased by any fix.
      - moderate
      - Short benches carry the faults. Each bench's CPU time at tt is recorded in the README: response
        5.6 min, hd3 2.9 min, startup 2.6 min, offset 64 s a sample, the AC and step benches under 40 s.
-     - CI prints its wall time: 1259 s on 8 cores for commit 2e50018. The run on two cores under
-       ``taskset -c 0,1`` is not made yet and stands in the pending list.
+     - CI prints its wall time: 1259 s on 8 cores for commit 2e50018. The same ``signoff run`` under
+       ``taskset -c 0,1`` with ``-j 2`` took 2849 s and printed the same figures.
    * - DR-10
      - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
      - minor

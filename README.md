@@ -24,6 +24,7 @@ Every figure below comes from the transistor-level schematic netlists, with the 
 schematic MIM units and estimated wire loads. Nothing is extracted yet and the behavioural model is not
 built, so no figure comes from either. All figures are from the `signoff run` that `.ci/run` made on a clean
 clone of commit 2e50018 on 2026-12-24. It ended SIGNOFF OPEN, and `.ci/run` took 1259 s of wall time on 8 cores.
+The same `signoff run` on two cores (`taskset -c 0,1`, `-j 2`) took 2849 s and printed the same figures.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
