@@ -7,8 +7,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells"))
 from ladder import BOTTOM_PER_UNIT_F, NET_F, TOP_PER_UNIT_F  # noqa: E402
+from spicerun import BenchError, values  # noqa: E402
 
 HALVES = ("p", "n")
+CM_LIMIT_V = 0.020
 ADC_SIDE = "w=31.5 l=31.5"
 
 
@@ -134,3 +136,22 @@ def nodesets(instance, settled):
     guess = {"outp": settled["out_p"], "outn": settled["out_n"], "sum_p": settled["sum_p"], "sum_n": settled["sum_n"],
              "cmfb": settled["cmfb"], "cmfb_gate": settled["cmfb"]}
     return ".nodeset " + " ".join(f"v({instance}.{node})={value:.6f}" for node, value in guess.items())
+
+
+def direct_op(log, name):
+    """Refuse an operating point that ngspice reached only through its transient fallback."""
+    if "transient op" in log.lower():
+        raise BenchError(f"the operating point converged only through ngspice's transient fallback; see {name}.log")
+
+
+def checked_op(log, name, k, phase, settled):
+    """The printed output common mode of a phase network, held to within 20 mV of the settled transient."""
+    direct_op(log, name)
+    op_cm = values(log).get("outcm")
+    if op_cm is None:
+        raise BenchError(f"no output common mode for OTA {k} in phase {phase}; see {name}.log")
+    moved = op_cm - settled["outcm"]
+    print(f"op_cm_error_ota{k}_ph{phase}_mv = {moved * 1e3:.3f}")
+    if abs(moved) > CM_LIMIT_V:
+        raise BenchError(f"OTA {k}, phase {phase}: operating-point output CM {op_cm:.4f} V is {moved * 1e3:.1f} mV from the settled transient")
+    return op_cm

@@ -11,13 +11,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import FS, charge_response, read_table, system  # noqa: E402
-from networks import OPTIONS, network, nodesets  # noqa: E402
-from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle, values  # noqa: E402
+from networks import OPTIONS, checked_op, network, nodesets  # noqa: E402
+from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 UNIT_F = 2e-15 * 5.15 * 5.15          # 5 x 5 um MIM unit at its typical density and edge growth
 BAND_HZ = (0.0, 400e3)
-CM_LIMIT_V = 0.020
 EVENTS = {"direct": 2, "delayed": 2, "floating": 1}   # samplings a period that leave kT/C behind
 
 
@@ -58,15 +57,7 @@ def ota_terms(branches, folder, header, netlist, settled, temperature):
                  f"noise v({x}.outp,{x}.outn) v.{x}.vinject_p dec 40 1 2g", "setplot noise1",
                  f"wrdata net{k}{phase}.dat onoise_spectrum", ".endc"]
         log = run(folder, f"net{k}{phase}", "\n".join(lines))
-        if "transient op" in log.lower():
-            raise BenchError(f"OTA {k}, phase {phase}: the operating point converged only through ngspice's transient fallback")
-        op_cm = values(log).get("outcm")
-        if op_cm is None:
-            raise BenchError(f"no output common mode for OTA {k} in phase {phase}; see net{k}{phase}.log")
-        moved = op_cm - settled[(k, phase)]["outcm"]
-        print(f"op_cm_error_ota{k}_ph{phase}_mv = {moved * 1e3:.3f}")
-        if abs(moved) > CM_LIMIT_V:
-            raise BenchError(f"OTA {k}, phase {phase}: operating-point output CM {op_cm:.4f} V is {moved * 1e3:.1f} mV from the settled transient")
+        checked_op(log, f"net{k}{phase}", k, phase, settled[(k, phase)])
     terms = {}
     band = band_grid()
     nyquist = FS / 2

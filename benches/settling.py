@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
-from networks import HALVES, OPTIONS, network, nodesets  # noqa: E402
+from networks import CM_LIMIT_V, HALVES, OPTIONS, direct_op, network, nodesets  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
 SWING_V = 0.35            # per side
@@ -19,7 +19,6 @@ END_NS = 400.0
 TAIL_NS = 300.0
 PULSE_NS = 1.0
 UNIT_UM = 5              # side of a MIM unit
-CM_LIMIT_V = 0.020
 CASES = [(1, 2), (2, 2), (3, 2), (3, 1)]
 
 
@@ -100,8 +99,7 @@ def main():
                  f"wrdata {name}.dat dm cm", ".endc"]
         text = "\n".join(lines).replace("{dm_p}", "0").replace("{dm_n}", "0").replace("{cm}", "0")
         log = run(folder, name, text)
-        if "transient op" in log.lower():
-            raise BenchError(f"the operating point converged only through ngspice's transient fallback; see {name}.log")
+        direct_op(log, name)
         data = np.loadtxt(folder / f"{name}.dat")
         if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
             raise BenchError(f"{name}.dat: expected 4 finite columns")

@@ -10,10 +10,6 @@ ROOT = Path(__file__).resolve().parents[1]
 PARENTS = ["cells/warlet_core.spice", "cells/warlet_int1.spice", "cells/warlet_int2.spice", "cells/warlet_int3.spice"]
 ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open|could not find a valid modelname", re.M)
-# A kit resistor's body expression can overflow in a discarded Newton step of the operating point. ngspice then
-# restarts with gmin stepping, and only a completed restart is let through.
-RECOVERED = re.compile(r"^Error: \S+, \S+ out of range for \^\s*\n\s*in line \S+\s*\n\s*"
-                       r"Note: Starting dynamic gmin stepping\s*\nNote: Dynamic gmin stepping completed", re.M)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
 
 
@@ -45,7 +41,7 @@ def run(folder, name, text, minutes=20):
         raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    found = ERRORS.search(RECOVERED.sub("", log))
+    found = ERRORS.search(log)
     if done.returncode != 0 or found:
         raise BenchError(f"{name}: ngspice failed ({found.group(0).strip() if found else f'exit {done.returncode}'}); see {name}.log")
     failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", log) + re.findall(r"(?i)measure\s+(\w+)\s+failed", log)

@@ -11,10 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
-from networks import OPTIONS, network, nodesets  # noqa: E402
-from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle, values  # noqa: E402
-
-CM_LIMIT_V = 0.020
+from networks import OPTIONS, checked_op, network, nodesets  # noqa: E402
+from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
 
 def crossover(frequency, gain):
@@ -85,17 +83,7 @@ def main():
     for k, phase in cases:
         name = f"loop{k}{phase}"
         log = run(folder, name, loop_deck(branches, header, netlist, k, phase, settled[(k, phase)]))
-        if "transient op" in log.lower():
-            raise BenchError(f"OTA {k}, phase {phase}: the operating point converged only through ngspice's transient fallback; see {name}.log")
-        op_cm = values(log).get("outcm")
-        if op_cm is None:
-            raise BenchError(f"no output common mode for OTA {k} in phase {phase}; see {name}.log")
-
-        # OPERATING POINT AGAINST THE SETTLED TRANSIENT
-        moved = op_cm - settled[(k, phase)]["outcm"]
-        print(f"op_cm_error_ota{k}_ph{phase}_mv = {moved * 1e3:.3f}")
-        if abs(moved) > CM_LIMIT_V:
-            raise BenchError(f"OTA {k}, phase {phase}: operating-point output CM {op_cm:.4f} V is {moved * 1e3:.1f} mV from the settled transient")
+        checked_op(log, name, k, phase, settled[(k, phase)])
         for mode in ("dm", "cm"):
             frequency, (by_voltage,) = read_loops(folder / f"{name}_{mode}_v.dat", 1)
             _, (by_current,) = read_loops(folder / f"{name}_{mode}_i.dat", 1)
