@@ -6,6 +6,12 @@ reading of the plan added R2-1 and R2-2. Work on the first circuits changed the 
 (P-1 to P-3), and each change is entered here with the case that forced it. No limit of the specification
 was eased by any fix.
 
+The failing cases of DR-1 to DR-10 are the plan reviewers' hand calculations. Our own figures come from
+ngspice on the schematic netlists, except those called the branch table's, which model/coefficients.py
+computes from the ideal z-domain charge equations (the model side). A figure with a commit comes from the
+CI run of that commit. The others come from ``signoff sim BENCH --corner CORNER`` runs on 2026-12-23 at the
+commit before the fix, as each entry says.
+
 .. list-table::
    :header-rows: 1
    :widths: 8 30 9 28 25
@@ -20,7 +26,8 @@ was eased by any fix.
        1.5 kOhm the input branch needs.
      - moderate
      - Signal and vcm switches are transmission gates of nfet_01v8_lvt and pfet_01v8_lvt. The standard
-       PMOS was also tried and reads 5.8 kOhm at the cold slow corner even at 40 um. Summing-node switches
+       PMOS was also tried and read 5.8 kOhm at the cold slow corner even at 40 um (``switch_ron`` at ss_cold,
+       schematic). Summing-node switches
        sit at vcmi and are NMOS alone.
      - Bench ``switch_ron`` at every corner, rows ``switch_ron_tg`` and ``switch_ron_nsw``.
    * - DR-2
@@ -28,7 +35,8 @@ was eased by any fix.
        than 4 mV at the output.
      - serious
      - Offset targets of 0.8 mV (OTA 1) and 1.2 mV (OTAs 2 and 3). The gains computed from the branch table
-       are 2.52, 1.25 and 1.28. The first-cut OTA reaches 1.06 mV, which meets the OTA 2 and 3 targets
+       are 2.52, 1.25 and 1.28. The first-cut OTA alone reads 1.06 mV (20 mismatch seeds at tt, schematic),
+       which meets the OTA 2 and 3 targets
        and misses the OTA 1 target, so the output budget rests on the offset bench.
      - Offset bench at tt, 25 mismatch samples (row ``offset``, sigma 2.53 mV in the CI run of commit
        2e50018). The model's offset gains and the run with a known threshold shift are not built yet and stand
@@ -73,8 +81,8 @@ was eased by any fix.
      - 54 ns less 10 ns of slewing settles only to 0.19 % at tau = 7 ns.
      - minor
      - tau <= 5.8 ns is the OTA target. The first-cut OTA misses it: the step bench read tau of 9.3 and
-       9.5 ns for OTAs 1 and 2 at ss_hot, and since the CMFB sense capacitors grew to 1 pF it leaves about
-       3 % of a full-scale step at 54 ns there. The response rows still hold, because a passband signal
+       9.5 ns for OTAs 1 and 2 at ss_hot with the first CMFB (commit 4207fd4), and since the CMFB sense
+       capacitors grew to 1 pF it leaves about 3 % of a full-scale step at 54 ns there (CI run of 2e50018). The response rows still hold, because a passband signal
        moves an integrator far less than a full-scale step, and the residual is mostly a linear error.
      - ``settling`` at every corner: a full-scale step in each OTA's integrating network, and the ADC kick on
        OTA 3 in hold, read at 54 ns (rows ``settle_ota1`` to ``settle_ota3``, project rows at 0.05 %).
@@ -89,8 +97,8 @@ was eased by any fix.
      - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
      - minor
      - Samples are read 1 ns after the falling edge of smp, and the bench's ADC capacitor is reset only from
-       5.4 ns (ff_cold) to 7.2 ns (tt) after it. A reset that followed the edge by 0.3 ns read the passband
-       4.5 dB low.
+       5.4 ns (ff_cold) to 7.2 ns (tt) after it (a deck of the ADC load alone, schematic). A reset that followed
+       the edge by 0.3 ns read the passband 4.5 dB low (``response`` at tt on commit b351039).
      - ``model/tones.py`` finds the edges, tested in ``tests/test_tones.py``. The response, hd3 and offset
        benches read their samples that way.
    * - R2-1
@@ -100,8 +108,8 @@ was eased by any fix.
      - ``benches/networks.py`` builds each phase network from the branch table. OTA 2 on phi1 has no I2
        load and its input branches are off its summing nodes.
      - ``stability``, rows ``pm_ota2`` and ``pm_cm_ota2`` from the worse phase, and the project rows
-       ``pm_ota2_hold`` and ``pm_cm_ota2_hold`` on phi1 alone (73 to 76 and 83 to 85 degrees over the four
-       corners).
+       ``pm_ota2_hold`` and ``pm_cm_ota2_hold`` on phi1 alone (79 to 81 and 72 to 73 degrees over the four
+       corners in the CI run of 2e50018).
    * - R2-2
      - A CMFB that latches an output at a wrong level still passes a settle time measured to its own final
        value.
@@ -112,7 +120,8 @@ was eased by any fix.
      - ``startup`` at every corner, rows ``startup`` and ``startup_tone``.
    * - P-1
      - The doubled input branch Cs(vin(n) + vin(n-1)) with a delayed half samples vin half a period early for a
-       continuous-time input. The ripple becomes 0.14 dB and the attenuation falls to 38.5 dB near 2.5 MHz.
+       continuous-time input. The branch table's ripple becomes 0.14 dB and its attenuation falls to 38.5 dB
+       near 2.5 MHz.
      - serious
      - The input takes 2Cs as a direct branch and -Cs as a floating branch, which is dumped on phi2 and never
        reset. It carries Cs(vin(n) - vin(n-1)), so the sum is the exact bilinear Cs(vin(n) + vin(n-1)) with
@@ -120,7 +129,7 @@ was eased by any fix.
      - ``tests/test_coefficients.py`` checks the ideal response against the bilinear prototype, then the
        response bench.
    * - P-2
-     - With integrator 2 at twice the base capacitance, our kT/C sum over every switched branch is 82 uVrms,
+     - With integrator 2 at twice the base capacitance, the kT/C sum over every switched branch of the branch table is 82 uVrms,
        which leaves 82 uVrms for the three OTAs.
      - moderate
      - Integrator 2 at three times the base capacitance gives 75 uVrms for 40 more units.

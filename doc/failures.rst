@@ -2,6 +2,9 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. Attempts at a limit that is still missed are numbered.
+Figures come from ngspice on the schematic netlists, from ``signoff sim`` runs of the named bench and corner
+or from decks of the named block alone, made on 2026-12-23 and 2026-12-24 at the commit before each fix.
+Figures called ideal or the branch table's are computed by model/coefficients.py.
 
 Coefficients
 ------------
@@ -82,8 +85,8 @@ Benches
   Newton step in which the body term of the kit's xhigh_po resistor overflowed. ngspice printed an error and
   recovered by gmin stepping, but an error voids the run. Fix: ``benches/harness.inc`` gives every node a
   1 TOhm shunt and the bias nodes a first guess, and holds the CMFB nodes and the outputs at their settled
-  levels until the transient starts. The command benches also let a recovered overflow of that one kind
-  through, and only when gmin stepping completed.
+  levels until the transient starts. For a while the command benches let a recovered overflow of that one
+  kind through. No run has printed it since the harness change, so that exception was removed again.
 - **Ties lost to leakage at ss_hot.** About 9 pA leaves each summing node at 85 C, which a plain 1 TOhm tie
   turns into 9 V, and .op latched both outputs at the supply. Fix: each tie is bootstrapped (its far end
   follows the node) and carries a servo term through a 1e-13 Hz low-pass, so it holds the node within 9 mV at
