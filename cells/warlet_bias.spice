@@ -9,18 +9,18 @@ XMSP ibias enb vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1
 * NMOS REFERENCE
 XRN vbnc vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=4.3 ; sets the sink Vds near 0.3 V
 XMRC vbn vbnc nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, 1/10 of the OTA cascode
-XMR nref vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 10 uA, 1/22 of an OTA folding sink
+XMR nref vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 10 uA, 1/22 of an OTA folding sink, its 3 um fingers
 
 * PMOS CASCODE BIAS
 XMD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak diode, Vsg one cascode Vsg plus 0.3 V
 XMKC vbpc vbnc nk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the reference cascode
-XMK nk vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy of the reference sink
+XMK nk vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; copy of the reference sink
 
 * PMOS REFERENCE
 XMP pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 10 uA, 1/10 of an OTA load
 XMPC vbp vbpc pref vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1/10 of an OTA load cascode
 XMLC vbp vbnc nl vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the reference cascode
-XML nl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy of the reference sink
+XML nl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; copy of the reference sink
 
 * SHUTDOWN CLAMPS
 XMOFFN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pulls only a gate node

@@ -9,10 +9,12 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=4
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 ; matches M1
 
 * FOLDING SINKS
-XMSNA foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=66 l=3 nf=11 ad=10.44 as=10.44 pd=75.48 ps=75.48 ; half sink, long L for offset and 1/f
-XMSNB foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=66 l=3 nf=11 ad=10.44 as=10.44 pd=75.48 ps=75.48 ; CM control half, matches the vbn half
-XMSPA foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=66 l=3 nf=11 ad=10.44 as=10.44 pd=75.48 ps=75.48 ; half sink, long L for offset and 1/f
-XMSPB foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=66 l=3 nf=11 ad=10.44 as=10.44 pd=75.48 ps=75.48 ; CM control half, matches the vbn half
+* 3 um fingers throughout, as in the bias reference and the CMFB replica, because narrow-width effects
+* move the current of a 3 um finger about 10 % from a 6 um one.
+XMSNA foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=99 l=3 nf=33 ad=14.79 as=14.79 pd=111.9 ps=111.9 ; three quarters of the sink, long L for offset and 1/f
+XMSNB foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=33 l=3 nf=11 ad=5.22 as=5.22 pd=39.48 ps=39.48 ; CM control quarter, 0.9 pF of gate on cmfb for both sides
+XMSPA foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=99 l=3 nf=33 ad=14.79 as=14.79 pd=111.9 ps=111.9 ; three quarters of the sink, long L for offset and 1/f
+XMSPB foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=33 l=3 nf=11 ad=5.22 as=5.22 pd=39.48 ps=39.48 ; CM control quarter, 0.9 pF of gate on cmfb for both sides
 
 * NMOS CASCODES
 XMCN outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; short L keeps the folding pole high
