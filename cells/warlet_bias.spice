@@ -9,7 +9,7 @@ XMSP ibias enb vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1
 * NMOS REFERENCE
 XRN vbnc vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=4.3 ; sets the sink Vds near 0.3 V
 XMRC vbn vbnc nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, 1/10 of the OTA cascode
-XMR nref vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 10 uA, 1/22 of an OTA folding sink, its 3 um fingers
+XMR nref vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 10 uA, 1/26 of an OTA folding sink, its 3 um fingers
 
 * PMOS CASCODE BIAS
 XMD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak diode, Vsg one cascode Vsg plus 0.3 V
