@@ -3,13 +3,13 @@
 * SENSE CAPACITORS
 * The sink gates on cmfb take a different charge in each phase, which shifts the output common mode by roughly
 * Cgate/(2 Csense) times the change. The pair is therefore sized against the gate load and scales with it.
-XCSP outp cmfb sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 ; 500 fF against 1.3 pF of sink gate
-XCSN outn cmfb sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 ; 500 fF against 1.3 pF of sink gate
+XCSP outp cmfb sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 ; 750 fF against 1.3 pF of sink gate
+XCSN outn cmfb sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 ; 750 fF against 1.3 pF of sink gate
 
 * REFRESH, OUTP SIDE
 XCRP topp botp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 ; 250 fF, same refresh rate as before against the smaller gate load
-XMVPN topp phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; settles 250 fF in well under a phase
-XMVPP topp phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; completes the gate near mid-supply
+XMVPN topp phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; channel charge matched to the PMOS beside it
+XMVPP topp phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum width, so it injects no more charge than the NMOS
 XMBP botp phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-voltage node, NMOS alone
 XMOPN topp phi2 outp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum size, little charge on the output
 XMOPP topp phi2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; conducts at the upper swing
@@ -17,8 +17,8 @@ XMFP botp phi2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 a
 
 * REFRESH, OUTN SIDE
 XCRN topn botn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 ; 250 fF, same refresh rate as before against the smaller gate load
-XMVNN topn phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; settles 250 fF in well under a phase
-XMVNP topn phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; completes the gate near mid-supply
+XMVNN topn phi1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; channel charge matched to the PMOS beside it
+XMVNP topn phi1b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum width, so it injects no more charge than the NMOS
 XMBN botn phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-voltage node, NMOS alone
 XMONN topn phi2 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum size, little charge on the output
 XMONP topn phi2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; conducts at the upper swing
@@ -31,8 +31,8 @@ XMFN botn phi2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 a
 XMRP rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 20 uA, the load's fingers, tail half plus load over 13
 XMRPC vref vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 1/5 of an OTA load cascode
 XMRC vref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; same density as the OTA cascode, so rfold sits at the folding node
-XMRA rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; 1/13 of the vbn three quarters
-XMRB rfold vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/13 of the CM control quarter, diode through the cascode
+XMRA rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; one vbn unit of the OTA sink
+XMRB rfold vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one cmfb unit of the OTA sink, diode through the cascode
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 ; 500 fF, dominant pole of the replica and store for the refresh charge
 
 .ends warlet_cmfb
