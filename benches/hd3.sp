@@ -11,9 +11,9 @@ Warlet hd3: 100 kHz at 1 Vpp differential through the whole filter
 .tran 2.5n 32.2u
 
 .control
-save v(smp) v(adcp) v(adcn)
+save v(smp) v(outp) v(outn)
 run
-let vout = v(adcp) - v(adcn)
+let vout = v(outp) - v(outn)
 wrdata hd3.dat v(smp) vout
 .endc
 .end

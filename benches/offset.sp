@@ -12,9 +12,9 @@ vinputn inn_source 0 {vdd/2}
 .tran 2.5n 10.1u
 
 .control
-save v(smp) v(adcp) v(adcn)
+save v(smp) v(outp) v(outn)
 run
-let vout = v(adcp) - v(adcn)
+let vout = v(outp) - v(outn)
 wrdata offset.dat v(smp) vout
 .endc
 .end

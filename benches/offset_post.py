@@ -6,12 +6,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.tones import ToneError, falling_edges, read_wrdata, sample_at, take_record  # noqa: E402
+from model.tones import OUTPUT_DELAY, ToneError, falling_edges, read_wrdata, sample_at, take_record  # noqa: E402
 
 FS = 8e6
 START_S = 6e-6
 COUNT = 32
-DELAY_S = 1e-9
 
 
 def main(argv):
@@ -19,7 +18,7 @@ def main(argv):
     time, (clock, output) = read_wrdata(folder / "offset.dat", 2)
     edges = falling_edges(time, clock, (clock.max() + clock.min()) / 2)
     record = take_record(edges, START_S, COUNT, FS)
-    samples = sample_at(time, output, record + DELAY_S)
+    samples = sample_at(time, output, record + OUTPUT_DELAY)
     print(f"vos_mv = {samples.mean() * 1e3:.6g}")
     print(f"vos_spread_mv = {(samples.max() - samples.min()) * 1e3:.6g}")
     return 0

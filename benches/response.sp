@@ -11,11 +11,11 @@ Warlet response: multitone through the whole filter into the ADC load
 .tran 2.5n 62.2u
 
 .control
-save v(smp) v(adcp) v(adcn) i(vdd) v(vdd)
+save v(smp) v(outp) v(outn) i(vdd) v(vdd)
 run
 let supply_mw = -i(vdd)*v(vdd)*1000
 meas tran power_mw avg supply_mw from=12u to=62u
-let vout = v(adcp) - v(adcn)
+let vout = v(outp) - v(outn)
 wrdata response.dat v(smp) vout
 .endc
 .end

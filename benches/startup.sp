@@ -30,12 +30,12 @@ xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 .tran 2.5n 30.2u
 
 .control
-save v(smp) v(adcp) v(adcn) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn)
+save v(smp) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn)
 run
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2
 let cm3 = (v(outp) + v(outn))/2
-let vout = v(adcp) - v(adcn)
+let vout = v(outp) - v(outn)
 wrdata startup.dat v(smp) cm1 cm2 cm3 vout v(vcm)
 .endc
 .end

@@ -9,11 +9,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.tones import ToneError, falling_edges, measure_tone, read_wrdata, sample_at, take_record  # noqa: E402
+from model.tones import OUTPUT_DELAY, ToneError, falling_edges, measure_tone, read_wrdata, sample_at, take_record  # noqa: E402
 
 FS = 8e6
 BAND_V = 0.020
-DELAY_S = 1e-9
 TONE_HZ = 100e3
 TONE_V = 0.2
 TONE_START_S = 20e-6
@@ -41,8 +40,8 @@ def main(argv):
     time, (clock, cm1, cm2, cm3, output, vcm) = read_wrdata(folder / "startup.dat", 6)
     late = time > time[-1] / 2
     edges = falling_edges(time, clock, (clock[late].max() + clock[late].min()) / 2)
-    edges = edges[edges + DELAY_S < time[-1]]
-    instants = edges + DELAY_S
+    edges = edges[edges + OUTPUT_DELAY < time[-1]]
+    instants = edges + OUTPUT_DELAY
     modes = [sample_at(time, values, instants) for values in (cm1, cm2, cm3)]
     reference = sample_at(time, vcm, instants)
     for index, values in enumerate(modes, 1):
@@ -55,7 +54,7 @@ def main(argv):
     print(f"settle_us = {settled * 1e6:.4g}")
 
     record = take_record(edges, TONE_START_S, TONE_COUNT, FS)
-    amplitude, _ = measure_tone(sample_at(time, output, record + DELAY_S), TONE_HZ, FS, record[0])
+    amplitude, _ = measure_tone(sample_at(time, output, record + OUTPUT_DELAY), TONE_HZ, FS, record[0])
     if amplitude <= 0:
         raise ToneError("no output at the tone")
     print(f"tone_gain_db = {20 * math.log10(amplitude / TONE_V):.4g}")

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.tones import multitone, write_tones  # noqa: E402
+from model.tones import OUTPUT_DELAY, multitone, write_tones  # noqa: E402
 
 FS = 8e6
 SETTLE_S = 12e-6
@@ -25,9 +25,9 @@ def source_lines(name, tones):
 def main():
     here = Path(__file__).resolve().parent
     response = multitone(INBAND, STOPBAND)
-    write_tones(here / "response.tones", FS, SETTLE_S, 400, response)
+    write_tones(here / "response.tones", FS, SETTLE_S, 400, response, delay=OUTPUT_DELAY)
     (here / "response_stimulus.inc").write_text("\n".join(source_lines("in", response)) + "\n")
-    write_tones(here / "hd3.tones", FS, SETTLE_S, 160, HD3_TONE)
+    write_tones(here / "hd3.tones", FS, SETTLE_S, 160, HD3_TONE, delay=OUTPUT_DELAY)
     (here / "hd3_stimulus.inc").write_text("\n".join(source_lines("in", HD3_TONE)) + "\n")
 
 

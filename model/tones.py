@@ -8,10 +8,13 @@ import numpy as np
 #   fs <clock Hz>                 required
 #   start <s>                     required, record begins at the first falling edge at or after this time
 #   count <samples>               required
-#   delay <s>                     optional, sample instant after the edge, default 1e-9
+#   delay <s>                     optional, sample instant after the edge (before it if negative), default 1e-9
 #   vdd <V>                       optional, clock threshold is vdd/2; without it, the middle of the clock's swing
 #   tone <Hz> <V diff peak> [deg] one or more, phase of a sine at t = 0 as in ngspice sin()
 DEFAULT_DELAY = 1e-9
+# The benches read outp and outn just before smp falls. After the edge the ADC's own take switch kicks the
+# outputs with a signal-dependent charge, which is the ADC's error and not the filter's.
+OUTPUT_DELAY = -0.5e-9
 DEFAULT_VDD = None
 BIN_TOLERANCE = 1e-6
 PERIOD_TOLERANCE = 0.01  # relative spread allowed between falling edges
@@ -103,8 +106,10 @@ def read_tones(path):
     for key in ("fs", "start", "count"):
         if key not in seen:
             raise ToneError(f"{path}: '{key}' is missing")
-    if setup["fs"] <= 0 or (setup["vdd"] is not None and setup["vdd"] <= 0) or setup["delay"] < 0:
-        raise ToneError(f"{path}: fs and vdd must be positive, delay not negative")
+    if setup["fs"] <= 0 or (setup["vdd"] is not None and setup["vdd"] <= 0):
+        raise ToneError(f"{path}: fs and vdd must be positive")
+    if abs(setup["delay"]) >= 0.5 / setup["fs"]:
+        raise ToneError(f"{path}: delay must lie within half a clock period of the edge")
     count = setup["count"]
     if count != int(count) or count < 2:
         raise ToneError(f"{path}: count must be an integer of at least 2")

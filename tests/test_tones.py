@@ -155,6 +155,21 @@ def test_load_record_applies_delay(tmp_path):
     assert samples == pytest.approx(expected + 3e-9, abs=1e-13)
 
 
+
+def test_load_record_samples_before_the_edge(tmp_path):
+    time, clock, _ = make_waveforms([], 4e-6, 2e-9)
+    write_dat(tmp_path / "hd3.dat", time, clock, time)
+    tones.write_tones(tmp_path / "hd3.tones", FS, 1e-6, 16, [(1e6, 0.1)], delay=-0.5e-9)
+    _, samples, first_instant = tones.load_record(tmp_path, "hd3")
+    assert samples[0] == pytest.approx(first_instant - 0.5e-9, abs=1e-13)
+
+
+@pytest.mark.parametrize("delay", [0.5 / FS, -0.5 / FS, 2e-6])
+def test_delay_beyond_half_a_period_is_refused(tmp_path, delay):
+    tones.write_tones(tmp_path / "hd3.tones", FS, 1e-6, 16, [(1e6, 0.1)], delay=delay)
+    with pytest.raises(tones.ToneError):
+        tones.read_tones(tmp_path / "hd3.tones")
+
 def test_newman_phases():
     tone_list = tones.multitone([(1e3, 1.0), (2e3, 1.0), (3e3, 1.0), (4e3, 1.0)], [(9e3, 0.5)])
     assert [tone[2] for tone in tone_list] == pytest.approx([0.0, 45.0, 180.0, 45.0, 0.0])
