@@ -6,7 +6,7 @@ GENERATED := model/branches.csv cells/warlet_caps.spice cells/warlet_int1.spice 
 	cells/warlet_int3.spice cells/warlet_core.spice benches/response.tones benches/response_stimulus.inc \
 	benches/hd3.tones benches/hd3_stimulus.inc
 
-.PHONY: all build check-generated test pytest signoff response clean
+.PHONY: all build check-generated test pytest signoff response crossings clean
 
 all: build response
 
@@ -32,6 +32,16 @@ check-generated:
 # MAIN JOB: the whole filter at the typical corner
 response: build
 	signoff sim signoff/warlet.toml response --corner tt
+
+# CROSSINGS (outside CI)
+# The short block benches at the crossings of supply, temperature, process and passives that the locked corners
+# leave out. A missed figure is marked in the table, and the run is named in it.
+JOBS ?= 4
+crossings: build
+	-signoff sim benches/crossings.toml switch_ron clkgen stability settling startup -j $(JOBS) --out build/crossings
+	$(PYTHON) benches/crossings_table.py build/crossings/spec/values.csv \
+		--run "make crossings on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes'), $$(date -u +%F)" \
+		> doc/crossings_table.rst
 
 # TESTS
 pytest:
