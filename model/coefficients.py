@@ -157,6 +157,85 @@ def offset_gains(branches):
     return gains
 
 
+def integrating_units(branches, integrator):
+    found = [branch.value for branch in branches if branch.kind == "integrating" and branch.integrator == integrator]
+    if len(found) != 1:
+        raise ValueError(f"integrator {integrator} needs exactly one integrating capacitor, not {len(found)}")
+    return found[0]
+
+
+def hold_units(branches, integrator, parasitic=0.0):
+    """Capacitance left on a summing node through phi1: integrating, unswitched and the node's own parasitic."""
+    return parasitic + sum(branch.value for branch in branches
+                           if branch.integrator == integrator and branch.kind in ("integrating", "unswitched"))
+
+
+def hold_matrix(branches):
+    """Charge equations of the held outputs through phi1: matrix @ [dV1, dV2, dV3] = charge taken off each summing node."""
+    matrix = np.zeros((3, 3))
+    for branch in branches:
+        k = branch.integrator - 1
+        if branch.kind == "integrating":
+            matrix[k, k] += branch.value
+        elif branch.kind == "unswitched":
+            matrix[k, int(branch.source[1]) - 1] -= branch.sign * branch.value
+    return matrix
+
+
+def hold_response(branches, integrator, parasitic=0.0):
+    """Change of the held V1, V2, V3 through phi1 for a unit change of one summing node's voltage in that phase.
+
+    The summing node floats through phi1, so its charge stays and the output moves by the node's change times its
+    hold capacitance over its integrating capacitance. Unswitched branches pass the move on to the integrators
+    they feed."""
+    drive = np.zeros(3)
+    drive[integrator - 1] = hold_units(branches, integrator, parasitic)
+    return np.linalg.solve(hold_matrix(branches), drive)
+
+
+def hold_path(branches, frequencies, held):
+    """Output sample (end of phi1) for held outputs that move by `held` through phi1 of every period.
+
+    The output sample takes the move at once; the delayed branches sample it and carry it into the next phi2."""
+    matrix, _ = system(branches, frequencies)
+    z_inv = np.exp(-2j * math.pi * np.atleast_1d(np.asarray(frequencies, float)) * T)
+    taken = np.zeros(3)
+    for branch in branches:
+        if branch.kind == "delayed" and branch.source != "in":
+            taken[branch.integrator - 1] += branch.sign * branch.value * held[int(branch.source[1]) - 1]
+    through = np.linalg.solve(matrix, np.broadcast_to(taken, matrix.shape[:2])[..., None])[..., 0][:, 2]
+    return z_inv * through + held[2]
+
+
+def held_charge_response(branches, frequencies, integrator):
+    """Output sample for a unit charge that sits on one summing node through phi1 only, as a floating branch's
+    sampled noise does: its top plate rejoins the node on phi2 and takes the charge back."""
+    drive = np.zeros(3)
+    drive[integrator - 1] = -1.0
+    return hold_path(branches, frequencies, np.linalg.solve(hold_matrix(branches), drive))
+
+
+def noise_transfers(branches, frequencies, integrator, parasitic=0.0):
+    """Output sample per unit error at one summing node, taken at the end of phi2 (e2) and of phi1 (e1).
+
+    The output is sampled at the end of phi1 like the ADC's. Through phi2, charge conservation at the node adds
+    e2 times its direct and delayed capacitance, and the change of e2 times every capacitance it keeps across the
+    period. Through phi1 the held outputs move by (e1 - e2 of the period before) times hold_response, which the
+    delayed branches and the output sample take. At DC e1 equals e2, the hold term cancels and the sum of both
+    transfers is the offset gain."""
+    frequencies = np.atleast_1d(np.asarray(frequencies, float))
+    matrix, _ = system(branches, frequencies)
+    z_inv = np.exp(-2j * math.pi * frequencies * T)
+    mine = [branch for branch in branches if branch.integrator == integrator]
+    dumped = sum(branch.value for branch in mine if branch.kind in ("direct", "delayed"))
+    kept = hold_units(branches, integrator, parasitic) + sum(branch.value for branch in mine if branch.kind == "floating")
+    drive = np.zeros(matrix.shape[:2], complex)
+    drive[:, integrator - 1] = dumped + kept * (1 - z_inv)
+    through_phi2 = np.linalg.solve(matrix, drive[..., None])[..., 0][:, 2]
+    at_phi1 = hold_path(branches, frequencies, hold_response(branches, integrator, parasitic))
+    return z_inv * (through_phi2 - at_phi1), at_phi1
+
+
 def scaled(branches, swing, level):
     """Scale V1 and V2 by swing[k] and every capacitor of integrator k by level[k]."""
     factor = {"in": 1.0, "v1": swing[0], "v2": swing[1], "v3": 1.0}
