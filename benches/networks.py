@@ -6,16 +6,56 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "cells"))
-from ladder import BOTTOM_PER_UNIT_F, NET_F, TOP_PER_UNIT_F  # noqa: E402
+from ladder import NET_F  # noqa: E402
 from spicerun import BenchError, values  # noqa: E402
 
 HALVES = ("p", "n")
 CM_LIMIT_V = 0.020
 ADC_SIDE = "w=31.5 l=31.5"
+ARRAY = "warlet_caps"
+HELD_NETS = ("vcmi", "vcm", "other_out", "0")
+GROUNDS = ("vss",)
 
 
-def units(tag, top, bottom, count):
-    return [f"xc_{tag}_{index} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w=5 l=5" for index in range(int(count))]
+def array_ports(netlist):
+    """Port names of the capacitor array, in the order of its .subckt line in the netlist under test."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist under test: {error}") from None
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    found = [line.split() for line in joined if [word.lower() for word in line.split()[:2]] == [".subckt", ARRAY]]
+    if len(found) != 1:
+        raise BenchError(f"{netlist}: expected one .subckt {ARRAY}, found {len(found)}")
+    ports = []
+    for word in found[0][2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word.lower())
+    if not ports or len(set(ports)) != len(ports):
+        raise BenchError(f"{netlist}: .subckt {ARRAY} has no ports or repeats one")
+    return ports
+
+
+def array_instance(ports, plates):
+    """One instance of the whole array, each port on the net that its plate sees in this phase network."""
+    nets = []
+    for port in ports:
+        if port in GROUNDS:
+            nets.append("0")
+        elif port in plates:
+            nets.append(plates[port])
+        else:
+            raise BenchError(f"{ARRAY} port {port} is no plate of the branch table")
+    missing = sorted(set(plates) - set(ports))
+    if missing:
+        raise BenchError(f"{ARRAY} has no port for the plates {', '.join(missing)}")
+    return f"xarray {' '.join(nets)} {ARRAY}"
 
 
 def switch_states(phase):
@@ -30,7 +70,7 @@ def switch_states(phase):
 OPTIONS = ".options gmin=1e-16 num_threads=1"
 
 
-def network(branches, integrator, phase, settled):
+def network(branches, integrator, phase, settled, ports):
     """Deck lines of OTA `integrator` in `phase`, with DM injection at its inputs and CM injection at its CMFB gate,
     each as a series voltage source and a shunt current source for Middlebrook's two measurements.
 
@@ -39,7 +79,10 @@ def network(branches, integrator, phase, settled):
     moved by the output's departure from the settled output, differential for the summing nodes and common mode
     for the CMFB node. That gives .op the DC feedback that the switched capacitors give the clocked circuit, and
     it is open at every frequency of the loop-gain sweep. The summing nodes' common mode stays at its settled
-    value, because following the output common mode would let .op latch both outputs at the supply."""
+    value, because following the output common mode would let .op latch both outputs at the supply.
+
+    ports is the array's port order (array_ports). Plates that take no part in the phase are tied to the levels
+    they hold: tops to vcmi, bottoms to vcm or a held output."""
     lines = ["* SUPPLY, BIAS AND STATIC CLOCKS",
              "vdd vdd 0 {vdd}",
              "vreference vcm 0 {vdd/2}",
@@ -70,64 +113,65 @@ def network(branches, integrator, phase, settled):
     # .op holds the node near its settled value and no current flows through the tie at any swept frequency.
     # The tie is 100 Gohm with a servo gain of 100, which leaves 9 mV at 9 pA. A stiffer servo kept .op from
     # converging at ff_cold. The low-pass resistor is large and its capacitor modest, so a transient stays well
-    # conditioned.
+    # conditioned. Both resistors have their noise turned off: the bootstrap removes the tie's signal current but
+    # not its thermal noise current, which would otherwise charge the node's capacitance at low frequencies.
     for node in ("sum_p", "sum_n", "cmfb"):
         lines += [f"bservo_{node} servo_{node} 0 v = 100 * (v(settled_{node}) - v({node}))",
-                  f"rservo_{node} servo_{node} servo_slow_{node} 1e15",
+                  f"rservo_{node} servo_{node} servo_slow_{node} 1e15 noisy=0",
                   f"cservo_{node} servo_slow_{node} 0 1e-3",
                   f"btie_{node} tie_{node} 0 v = v({node}) + v(servo_slow_{node})",
-                  f"rsettled_{node} {node} tie_{node} 1e11"]
+                  f"rsettled_{node} {node} tie_{node} 1e11 noisy=0"]
     lines += ["", "* OTHER INTEGRATORS, HELD AT THEIR BIAS (their summing nodes sit at vcmi)",
               "vother_out other_out 0 {vdd/2}"]
 
-    load = {}
+    plates = {}
+    routed = []
 
-    def add_load(node, farads):
-        load[node] = load.get(node, NET_F) + farads
+    def place(branch, half, top, bottom):
+        plates[f"{branch.name}_{half}_t"], plates[f"{branch.name}_{half}_b"] = top, bottom
+        routed.extend(net for net in (top, bottom) if net not in routed and net not in HELD_NETS)
+
+    def switched(branch, half, title, bottom_to, top_to):
+        tag = f"{branch.name}_{half}"
+        lines.extend([f"* {branch.name.upper()} {half}, {title}",
+                      f"xs_{tag}_bottom {tag}_b {bottom_to} on 0 vdd 0 warlet_tg",
+                      f"xs_{tag}_top {tag}_t {top_to} on 0 warlet_nsw"])
+        place(branch, half, f"{tag}_t", f"{tag}_b")
 
     for branch in branches:
         into = branch.integrator == integrator
         from_here = branch.source == f"v{integrator}"
         for half in HALVES:
-            tag = f"{branch.name}_{half}"
             out, summing = f"out{half}", f"sum_{half}"
             if branch.kind == "integrating" and into:
-                lines += [f"* {branch.name.upper()} {half}"] + units(tag, summing, out, branch.value)
-                add_load(summing, TOP_PER_UNIT_F * branch.value)
-                add_load(out, BOTTOM_PER_UNIT_F * branch.value)
+                place(branch, half, summing, out)
             elif branch.kind == "unswitched" and into:
-                lines += [f"* {branch.name.upper()} {half}"] + units(tag, summing, "other_out", branch.value)
-                add_load(summing, TOP_PER_UNIT_F * branch.value)
+                place(branch, half, summing, "other_out")
             elif branch.kind == "unswitched" and from_here:
-                lines += [f"* {branch.name.upper()} {half}"] + units(tag, "vcmi", out, branch.value)
-                add_load(out, BOTTOM_PER_UNIT_F * branch.value)
-            elif branch.kind in ("direct", "delayed", "floating") and into and phase == 2:
+                place(branch, half, "vcmi", out)
+            elif branch.kind in ("integrating", "unswitched"):
+                place(branch, half, "vcmi", "other_out")
+            elif into and phase == 2:
                 # Every switched branch dumps into its summing node on phi2.
                 source = "vcm" if branch.kind == "delayed" or branch.source == "in" else "other_out"
-                if branch.source == f"v{integrator}" and branch.kind != "delayed":
+                if from_here and branch.kind != "delayed":
                     source = out
-                lines += [f"* {branch.name.upper()} {half}, dumping",
-                          f"xs_{tag}_bottom {tag}_b {source} on 0 vdd 0 warlet_tg",
-                          f"xs_{tag}_top {tag}_t {summing} on 0 warlet_nsw"] + units(tag, f"{tag}_t", f"{tag}_b", branch.value)
-                add_load(summing, TOP_PER_UNIT_F * branch.value)
+                switched(branch, half, "dumping", source, summing)
             elif branch.kind == "delayed" and from_here and phase == 1:
-                lines += [f"* {branch.name.upper()} {half}, sampling",
-                          f"xs_{tag}_bottom {tag}_b {out} on 0 vdd 0 warlet_tg",
-                          f"xs_{tag}_top {tag}_t vcmi on 0 warlet_nsw"] + units(tag, f"{tag}_t", f"{tag}_b", branch.value)
-                add_load(out, BOTTOM_PER_UNIT_F * branch.value)
-            elif branch.kind == "direct" and from_here and phase == 2:
-                lines += [f"* {branch.name.upper()} {half}, driven into the next integrator",
-                          f"xs_{tag}_bottom {tag}_b {out} on 0 vdd 0 warlet_tg",
-                          f"xs_{tag}_top {tag}_t vcmi on 0 warlet_nsw"] + units(tag, f"{tag}_t", f"{tag}_b", branch.value)
-                add_load(out, BOTTOM_PER_UNIT_F * branch.value)
+                switched(branch, half, "sampling", out, "vcmi")
+            elif branch.kind in ("direct", "floating") and from_here and phase == 2:
+                switched(branch, half, "driven into the next integrator", out, "vcmi")
+            else:
+                place(branch, half, "vcmi", "vcm")
+    lines += ["", "* CAPACITOR ARRAY", array_instance(ports, plates)]
 
     if integrator == 3 and phase == 1:
         lines += ["* ADC SAMPLING LOAD ON ITS VALID PHASE"]
         for half in HALVES:
             lines += [f"xs_adc_{half} out{half} adc_{half} on 0 vdd 0 warlet_tg",
                       f"xadc_{half} adc_{half} vcm sky130_fd_pr__cap_mim_m3_1 {ADC_SIDE}"]
-    lines += ["", "* ESTIMATED WIRE LOADS"]
-    lines += [f"cwire_{node} {node} 0 {farads * 1e15:.1f}f" for node, farads in load.items()]
+    lines += ["", "* ESTIMATED WIRE LOADS, ARRAY EDGE TO SWITCHES AND OTA"]
+    lines += [f"cwire_{net} {net} 0 {NET_F * 1e15:.1f}f" for net in routed]
     return "\n".join(lines) + "\n"
 
 

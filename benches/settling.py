@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
-from networks import CM_LIMIT_V, HALVES, OPTIONS, direct_op, network, nodesets  # noqa: E402
+from networks import CM_LIMIT_V, HALVES, OPTIONS, array_ports, direct_op, network, nodesets  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
 SWING_V = 0.35            # per side
@@ -79,6 +79,7 @@ def crossing(time, signal, level, direction):
 def main():
     header, netlist, folder = environment()
     branches = read_table(ROOT / "model/branches.csv")
+    ports = array_ports(netlist)
     settled = settle(folder, header, netlist)
 
     # PHASE NETWORKS, ONE DECK EACH
@@ -89,7 +90,7 @@ def main():
         name = f"step{k}{phase}"
         x = f"x{name}"
         start = settled[(k, phase)] if phase == 2 else held(settled[(k, phase)])
-        body = network(branches, k, phase, start)
+        body = network(branches, k, phase, start, ports)
         body = body + "\n".join(step_sources(branches, k)) + "\n" if phase == 2 else adc_kick(body)
         lines = [preamble(f"* OTA {k}, step in phase {phase}", header, netlist, parents=False), OPTIONS,
                  ".options num_threads=1",

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
-from networks import OPTIONS, checked_op, network, nodesets  # noqa: E402
+from networks import OPTIONS, array_ports, checked_op, network, nodesets  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
 
@@ -45,11 +45,11 @@ def read_loops(path, count):
     return data[:, 0], [data[:, 3 * n + 1] + 1j * data[:, 3 * n + 2] for n in range(count)]
 
 
-def loop_deck(branches, header, netlist, k, phase, settled):
+def loop_deck(branches, header, netlist, k, phase, settled, ports):
     """One phase network with its operating point and the four AC sweeps of Middlebrook's method."""
     x = f"xloop{k}{phase}"
     lines = [preamble(f"* OTA {k} in phase {phase}", header, netlist, parents=False), OPTIONS,
-             f".subckt loop{k}{phase} anchor", network(branches, k, phase, settled), f".ends loop{k}{phase}",
+             f".subckt loop{k}{phase} anchor", network(branches, k, phase, settled, ports), f".ends loop{k}{phase}",
              f"{x} 0 loop{k}{phase}", nodesets(x, settled)]
     control = [".control", "op", f"let outcm = (v({x}.outp)+v({x}.outn))/2", "print outcm"]
     sources = {("dm", "v"): ("vinject_p", "vinject_n"), ("dm", "i"): ("iinject_p", "iinject_n"),
@@ -74,6 +74,7 @@ def loop_deck(branches, header, netlist, k, phase, settled):
 def main():
     header, netlist, folder = environment()
     branches = read_table(ROOT / "model/branches.csv")
+    ports = array_ports(netlist)
     settled = settle(folder, header, netlist)
 
     # PHASE NETWORKS, ONE DECK EACH
@@ -82,7 +83,7 @@ def main():
     loops = {"dm": [], "cm": []}
     for k, phase in cases:
         name = f"loop{k}{phase}"
-        log = run(folder, name, loop_deck(branches, header, netlist, k, phase, settled[(k, phase)]))
+        log = run(folder, name, loop_deck(branches, header, netlist, k, phase, settled[(k, phase)], ports))
         checked_op(log, name, k, phase, settled[(k, phase)])
         for mode in ("dm", "cm"):
             frequency, (by_voltage,) = read_loops(folder / f"{name}_{mode}_v.dat", 1)
