@@ -197,6 +197,11 @@ def ota_terms(branches, spectra, totals, outputs, band):
         for name, density in parts.items():
             print(f"ota{k}_{name}_uvrms = {math.sqrt(band_power(density, band, *BAND_HZ)) * 1e6:.4g}")
         terms[f"ota{k}"] = sum(parts.values())
+
+        # Branch-switch noise at the node, which the kT/C terms already carry: printed, not added.
+        whole = ota_density(branches, k, {phase: totals[(k, phase)] for phase in (1, 2)}, parasitic, band)
+        overlap = band_power(sum(whole.values()) - terms[f"ota{k}"], band, *BAND_HZ)
+        print(f"ota{k}_switch_overlap_uvrms = {math.sqrt(max(overlap, 0.0)) * 1e6:.4g}")
     return terms
 
 
