@@ -171,7 +171,7 @@ def hold_units(branches, integrator, parasitic=0.0):
 
 
 def hold_matrix(branches):
-    """Charge equations of the held outputs through phi1: matrix @ [dV1, dV2, dV3] = charge taken off each summing node."""
+    """Charge equations of the held outputs through phi1: matrix @ [dV1, dV2, dV3] = charge taken off each node."""
     matrix = np.zeros((3, 3))
     for branch in branches:
         k = branch.integrator - 1
