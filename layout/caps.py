@@ -30,7 +30,8 @@ TOP_TRACK_X = [380 + 640 * track for track in range(4)]
 BOTTOM_TRACK_X = [6130 + 640 * track for track in range(4)]
 DUMMY_TOP_X, DUMMY_BOTTOM_X = 4860, 5480
 TRACK_HALF = 170
-VSS_STRIPS = [(4690, 5660), (8520, 8820)]
+VSS_STRIPS = [(4690, 5660), (8520, 8860)]
+SHIELD_VIA_X = 8690         # ties the right strip to the ring plate
 
 # CHANNELS
 CHANNEL_GAP = 1300          # met3 keeps 1.2 um from a bottom plate and 1.34 um from capm
@@ -184,7 +185,7 @@ def draw(branches, blocks, path):
     box(MET3, right - PLATE[0], 0, right, upper)
 
     # UNITS AND DUMMIES
-    top_tracks, bottom_tracks = {}, {}      # (column, x) -> [net, lowest or highest unit row]
+    top_tracks, bottom_tracks = {}, {}      # (column, x) -> net
     first = 1
     for block in blocks:
         centre = first + block.pairs
@@ -207,25 +208,27 @@ def draw(branches, blocks, path):
                 bottom_x = x0 + BOTTOM_TRACK_X[slot[unit]]
                 vias(top_x, y0)
                 vias(bottom_x, y0)
-                track = top_tracks.setdefault((column, top_x), [f"{name}_{half}_t", y0])
-                track[1] = min(track[1], y0)
-                track = bottom_tracks.setdefault((column, bottom_x), [f"{name}_{half}_b", y0])
-                track[1] = max(track[1], y0)
+                top_tracks[(column, top_x)] = f"{name}_{half}_t"
+                bottom_tracks[(column, bottom_x)] = f"{name}_{half}_b"
         first += block.columns
     for column, row in ring:
         x0, y0 = column * PITCH_X, row * PITCH_Y
         vias(x0 + DUMMY_TOP_X, y0)
         vias(x0 + DUMMY_BOTTOM_X, y0)
+        if row in (0, rows - 1) and column < columns - 1:
+            vias(x0 + SHIELD_VIA_X, y0)
     for column in range(columns):
         x0 = column * PITCH_X
         for row in range(rows):
             y0 = row * PITCH_Y
             box(CAPM, x0 + PLATE_TOP[0], y0 + PLATE_TOP[1], x0 + PLATE_TOP[2], y0 + PLATE_TOP[3])
         # Two vss strips a column: one between the top and bottom tracks, one against the next column's tops.
-        for left, strip_right in VSS_STRIPS:
+        for left, strip_right in VSS_STRIPS[:1 if column == columns - 1 else 2]:
             box(MET4, x0 + left, VIA_ROWS[0] - 100, x0 + strip_right, upper - PLATE[1] + VIA_ROWS[-1] + VIA + 100)
 
-    # CHANNELS: tops leave upwards, bottoms downwards, so no driven bus runs beside or across a summing node
+    # CHANNELS: tops leave upwards, bottoms downwards, so no driven bus runs beside or across a summing node.
+    # Every track runs the full height of its column, so each unit lies under the same tracks whatever its row
+    # and both halves of a branch cross the units of the other branches alike.
     def channel(tracks, upwards):
         buses = {}
         for block_index, block in enumerate(blocks):
@@ -233,14 +236,14 @@ def draw(branches, blocks, path):
             for index, net in enumerate(names):
                 offset = CHANNEL_GAP + BUS_HALF + index * BUS_PITCH
                 buses[net] = [upper + offset if upwards else -offset, None, None]
-        for (column, x), (net, y0) in tracks.items():
+        for (column, x), net in tracks.items():
             bus = buses[net]
             bus[1] = x if bus[1] is None else min(bus[1], x)
             bus[2] = x if bus[2] is None else max(bus[2], x)
             if upwards:
-                box(MET4, x - TRACK_HALF, y0 + VIA_ROWS[0] - 100, x + TRACK_HALF, bus[0] + VIA // 2 + 70)
+                box(MET4, x - TRACK_HALF, VIA_ROWS[0] - 100, x + TRACK_HALF, bus[0] + VIA // 2 + 70)
             else:
-                box(MET4, x - TRACK_HALF, bus[0] - VIA // 2 - 70, x + TRACK_HALF, y0 + VIA_ROWS[-1] + VIA + 100)
+                box(MET4, x - TRACK_HALF, bus[0] - VIA // 2 - 70, x + TRACK_HALF, upper - PLATE[1] + VIA_ROWS[-1] + VIA + 100)
             box(VIA3, x - VIA // 2, bus[0] - VIA // 2, x + VIA // 2, bus[0] + VIA // 2)
         for net, (y, low, high) in buses.items():
             if low is None:
