@@ -75,6 +75,21 @@ def ratio_errors(branches, capacitance):
     return errors
 
 
+def half_errors(branches, capacitance):
+    """The same for each half on its own, which a common-mode step on the bottoms would see."""
+    integrating = {branch.integrator: branch for branch in branches if branch.kind == "integrating"}
+    errors = {}
+    for branch in branches:
+        reference = integrating[branch.integrator]
+        for half in HALVES:
+            if branch.kind == "integrating":
+                continue
+            own = capacitance[(f"{branch.name}_{half}",) * 2]
+            base = capacitance[(f"{reference.name}_{half}",) * 2]
+            errors[f"{branch.name}_{half}"] = (own / base) / (branch.value / reference.value) - 1 if own > 0 and base > 0 else BROKEN_PCT / 100
+    return errors
+
+
 def stray(branches, capacitance):
     """Largest sum of differential couplings from other branches into one branch, over its integrating capacitor."""
     integrating = {branch.integrator: branch for branch in branches if branch.kind == "integrating"}
@@ -96,6 +111,7 @@ def main():
         print(f"ratio_{name}_pct = {error * 100:.6g}")
     for branch in branches:
         print(f"c_{branch.name}_pf = {differential(capacitance, branch.name, branch.name) * 1e12:.5f}")
+    print(f"ratio_half_max_pct = {max(abs(error) for error in half_errors(branches, capacitance).values()) * 100:.6g}")
     print(f"stray_max_pct = {stray(branches, capacitance) * 100:.6g}")
     worst = max(abs(error) for error in errors.values())
     print(f"ratio_error_max_pct = {min(worst * 100, BROKEN_PCT) if math.isfinite(worst) else BROKEN_PCT:.6g}")
