@@ -45,3 +45,17 @@ test: check-generated pytest signoff
 
 clean:
 	rm -rf build
+
+# CAPACITOR ARRAY
+.PHONY: layout
+build: build/layout/warlet_caps.gds
+
+build/layout/warlet_caps.gds: layout/caps.py model/branches.csv
+	$(PYTHON) layout/caps.py --out $@
+
+# Redraws unconditionally, so a changed script never leaves an older GDS in place.
+layout:
+	$(PYTHON) layout/caps.py
+
+doc/warlet_caps.png: layout/render.py build/layout/warlet_caps.gds
+	$(PYTHON) layout/render.py build/layout/warlet_caps.gds $@
