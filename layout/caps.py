@@ -30,6 +30,8 @@ TOP_TRACK_X = [380 + 640 * track for track in range(4)]
 BOTTOM_TRACK_X = [6130 + 640 * track for track in range(4)]
 DUMMY_TOP_X, DUMMY_BOTTOM_X = 4860, 5480
 TRACK_HALF = 170
+# Tops run in met4 over capm and bottoms in met4 over the landing strip. A vss strip lies between them and
+# another against the next column's tops, so no summing-node track runs beside a driven one.
 VSS_STRIPS = [(4690, 5660), (8520, 8860)]
 SHIELD_VIA_X = 8690         # ties the right strip to the ring plate
 
@@ -108,7 +110,7 @@ def place_block(integrator, branches):
 
     # Odd halves: one slot is split into three units a half whose centroid is still the centre. The integrating
     # capacitor borrows the centre row at twice its column; the others borrow the centre column at twice their row.
-    centre_rows = set()
+    centre_row_pairs = set()
     centre_column = 0
     for name, units in counts.items():
         cells = rows[name]
@@ -116,10 +118,10 @@ def place_block(integrator, branches):
         if units % 2:
             if name == integrating[0].name:
                 columns = {pair for pair, _ in cells}
-                odd = next((cell for cell in cells if 2 * cell[0] in columns and cell[0] not in centre_rows), None)
+                odd = next((cell for cell in cells if 2 * cell[0] in columns and cell[0] not in centre_row_pairs), None)
                 if odd is None:
                     raise ValueError(f"{name}: no column pair a with 2a of its own for its odd unit")
-                centre_rows.add(odd[0])
+                centre_row_pairs.add(odd[0])
             else:
                 centre_column += 1
                 odd = next((cell for cell in sorted(cells, key=lambda cell: cell[1])
@@ -173,7 +175,6 @@ def draw(branches, blocks, path):
 
     columns = sum(block.columns for block in blocks) + 2
     rows = blocks[0].rows + 2
-    width, height = columns * PITCH_X, rows * PITCH_Y
 
     # RING OF DUMMIES ON ONE VSS PLATE
     ring = [(column, row) for column in range(columns) for row in range(rows) if column in (0, columns - 1) or row in (0, rows - 1)]
@@ -231,7 +232,7 @@ def draw(branches, blocks, path):
     # and both halves of a branch cross the units of the other branches alike.
     def channel(tracks, upwards):
         buses = {}
-        for block_index, block in enumerate(blocks):
+        for block in blocks:
             names = [f"{branch.name}_{half}_{'t' if upwards else 'b'}" for branch in branches if branch.integrator == block.integrator for half in HALVES]
             for index, net in enumerate(names):
                 offset = CHANNEL_GAP + BUS_HALF + index * BUS_PITCH
@@ -260,7 +261,8 @@ def draw(branches, blocks, path):
 
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(path))
-    return width, height
+    extent = top.dbbox()
+    return extent.width(), extent.height()
 
 
 def main(argv=None):
@@ -272,7 +274,7 @@ def main(argv=None):
     blocks = place(branches)
     width, height = draw(branches, blocks, args.out)
     units = sum(len(block.units) for block in blocks)
-    print(f"{args.out}: {units} units, {width / 1000:.2f} x {height / 1000:.2f} um of units")
+    print(f"{args.out}: {units} units, {width:.2f} x {height:.2f} um, {width * height * 1e-6:.4f} mm2")
 
 
 if __name__ == "__main__":
