@@ -106,6 +106,25 @@ def test_every_schematic_port_is_labelled_once(branches, blocks, tmp_path):
     assert sum(1 for _ in top.shapes(capm).each()) == sites
 
 
+def test_no_wire_crosses_from_one_column_into_another_over_the_units(branches, blocks, tmp_path):
+    # Columns never mix integrators, so a wire kept to its column never runs over another integrator's unit.
+    import klayout.db as db
+
+    path = tmp_path / "warlet_caps.gds"
+    caps.draw(branches, blocks, path)
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    units_bottom = caps.PITCH_Y
+    units_top = (blocks[0].rows + 1) * caps.PITCH_Y
+    for key in (caps.MET4, caps.MET3):
+        for shape in top.shapes(layout.find_layer(*key)).each():
+            box = shape.bbox()
+            if box.top <= units_bottom or box.bottom >= units_top:
+                continue
+            assert box.left // caps.PITCH_X == (box.right - 1) // caps.PITCH_X, box
+
+
 # RATIO BENCH
 def unit_charges(branches, farads=50e-15, scale=None, cross=None):
     """Ideal array: each half draws its units times farads, less a coupling per unit from the other half's bottom."""
