@@ -80,10 +80,10 @@ def half_errors(branches, capacitance):
     integrating = {branch.integrator: branch for branch in branches if branch.kind == "integrating"}
     errors = {}
     for branch in branches:
+        if branch.kind == "integrating":
+            continue
         reference = integrating[branch.integrator]
         for half in HALVES:
-            if branch.kind == "integrating":
-                continue
             own = capacitance[(f"{branch.name}_{half}",) * 2]
             base = capacitance[(f"{reference.name}_{half}",) * 2]
             errors[f"{branch.name}_{half}"] = (own / base) / (branch.value / reference.value) - 1 if own > 0 and base > 0 else BROKEN_PCT / 100
@@ -113,8 +113,10 @@ def main():
         print(f"c_{branch.name}_pf = {differential(capacitance, branch.name, branch.name) * 1e12:.5f}")
     print(f"ratio_half_max_pct = {max(abs(error) for error in half_errors(branches, capacitance).values()) * 100:.6g}")
     print(f"stray_max_pct = {stray(branches, capacitance) * 100:.6g}")
-    worst = max(abs(error) for error in errors.values())
-    print(f"ratio_error_max_pct = {min(worst * 100, BROKEN_PCT) if math.isfinite(worst) else BROKEN_PCT:.6g}")
+    worst = BROKEN_PCT
+    if all(math.isfinite(error) for error in errors.values()):
+        worst = min(max(abs(error) for error in errors.values()) * 100, BROKEN_PCT)
+    print(f"ratio_error_max_pct = {worst:.6g}")
     return 0
 
 
