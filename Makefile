@@ -6,12 +6,12 @@ GENERATED := model/branches.csv cells/warlet_caps.spice cells/warlet_int1.spice 
 	cells/warlet_int3.spice cells/warlet_core.spice benches/response.tones benches/response_stimulus.inc \
 	benches/hd3.tones benches/hd3_stimulus.inc
 
-.PHONY: all build check-generated test pytest signoff response crossings clean
+.PHONY: all build layout check-generated test pytest signoff response crossings clean
 
 all: build response
 
 # GENERATED SOURCES
-build: model/branches.csv cells/warlet_core.spice benches/response.tones
+build: model/branches.csv cells/warlet_core.spice benches/response.tones build/layout/warlet_caps.gds
 
 model/branches.csv: model/coefficients.py
 	$(PYTHON) model/coefficients.py --table $@
@@ -21,6 +21,17 @@ cells/warlet_core.spice cells/warlet_caps.spice cells/warlet_int1.spice cells/wa
 
 benches/response.tones benches/response_stimulus.inc benches/hd3.tones benches/hd3_stimulus.inc &: benches/stimulus.py model/tones.py
 	$(PYTHON) benches/stimulus.py
+
+# CAPACITOR ARRAY
+build/layout/warlet_caps.gds: layout/caps.py model/branches.csv
+	$(PYTHON) layout/caps.py --out $@
+
+# Redraws unconditionally, so a changed script never leaves an older GDS in place.
+layout:
+	$(PYTHON) layout/caps.py
+
+doc/warlet_caps.png: layout/render.py build/layout/warlet_caps.gds
+	$(PYTHON) layout/render.py build/layout/warlet_caps.gds $@
 
 # Regenerates every committed generated file from its generator and fails if any differs.
 check-generated:
@@ -47,7 +58,7 @@ crossings: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: check-generated pytest signoff
@@ -55,17 +66,3 @@ test: check-generated pytest signoff
 
 clean:
 	rm -rf build
-
-# CAPACITOR ARRAY
-.PHONY: layout
-build: build/layout/warlet_caps.gds
-
-build/layout/warlet_caps.gds: layout/caps.py model/branches.csv
-	$(PYTHON) layout/caps.py --out $@
-
-# Redraws unconditionally, so a changed script never leaves an older GDS in place.
-layout:
-	$(PYTHON) layout/caps.py
-
-doc/warlet_caps.png: layout/render.py build/layout/warlet_caps.gds
-	$(PYTHON) layout/render.py build/layout/warlet_caps.gds $@

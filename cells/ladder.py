@@ -16,10 +16,10 @@ SOURCE_NETS = {"in": ("inp", "inn"), "v1": ("v1p", "v1n"), "v2": ("v2p", "v2n"),
 LOCAL_NETS = {"in": ("inp", "inn"), "v1": ("v1p", "v1n"), "v2": ("v2p", "v2n"), "v3": ("v3p", "v3n")}
 COMMON = "vdd vss vcm vcmi vbn vbnc vbp vbpc phi1 phi1b phi1e phi2 phi2b phi2e clr"
 
-# ESTIMATED WIRE LOADS (until the array is drawn)
-BOTTOM_PER_UNIT_F = 1.5e-15   # met3 plate over field, area and fringe, plus its strap
-TOP_PER_UNIT_F = 0.3e-15      # capm plate and via stack, shielded by its own bottom plate
-NET_F = 10e-15                # every routed net of the array
+# ESTIMATED WIRE LOADS
+# Only the wires from the array's edge to the switches and amplifiers are estimated. The plates, straps and
+# tracks inside the array come from its extraction.
+NET_F = 10e-15                # every net that leaves the array
 
 
 def output_nets(integrator):
@@ -143,16 +143,13 @@ def core_netlist(branches):
         lines.append(f"xint{integrator} {COMMON} {' '.join(net for _, net in sources)} {out_p} {out_n} {sum_net(integrator, 'p')} {sum_net(integrator, 'n')} "
                      f"{' '.join(caps)} warlet_int{integrator}")
     ports = []
-    load = {}
     for branch in branches:
         for half in HALVES:
-            top, bottom = cap_nets(branch, half)
-            ports += [top, bottom]
-            load[top] = load.get(top, NET_F) + TOP_PER_UNIT_F * branch.value
-            load[bottom] = load.get(bottom, NET_F) + BOTTOM_PER_UNIT_F * branch.value
-    lines += ["", "* CAPACITOR ARRAY", f"xcaps {' '.join(ports)} vss warlet_caps", "", "* ESTIMATED WIRE LOADS"]
-    for index, (net, farads) in enumerate(load.items()):
-        lines.append(f"cwire{index} {net} vss {farads * 1e15:.1f}f")
+            ports += cap_nets(branch, half)
+    lines += ["", "* CAPACITOR ARRAY", f"xcaps {' '.join(ports)} vss warlet_caps",
+              "", "* ESTIMATED WIRES FROM THE ARRAY'S EDGE"]
+    for index, net in enumerate(dict.fromkeys(ports)):
+        lines.append(f"cwire{index} {net} vss {NET_F * 1e15:.1f}f")
     lines.append(".ends warlet_core")
     return "\n".join(lines) + "\n"
 
