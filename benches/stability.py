@@ -15,17 +15,24 @@ from networks import OPTIONS, array_ports, checked_op, network, nodesets  # noqa
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
 
+class BrokenLoop(Exception):
+    pass
+
+
 def crossover(frequency, gain):
-    """Unity-gain frequency and phase margin of a loop gain T (negative feedback: T real and positive at DC)."""
+    """Unity-gain frequency and phase margin of a loop gain T (negative feedback: T real and positive at DC).
+
+    A loop that cannot regulate (no gain, positive feedback at DC, or no crossover in the sweep) raises
+    BrokenLoop, which the bench prints as a zero margin."""
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 1:
-        raise BenchError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is below 1")
+        raise BrokenLoop(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is below 1")
     if abs(phase[0]) > 45:
-        raise BenchError(f"loop gain at {frequency[0]:.3g} Hz has phase {phase[0]:.0f} deg, so the loop is not negative feedback")
+        raise BrokenLoop(f"loop gain at {frequency[0]:.3g} Hz has phase {phase[0]:.0f} deg, so the loop is not negative feedback")
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
-        raise BenchError("loop gain never falls below 1 in the sweep")
+        raise BrokenLoop("loop gain never falls below 1 in the sweep")
     i = below[0]
     fraction = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
     unity = math.exp(math.log(frequency[i - 1]) + fraction * (math.log(frequency[i]) - math.log(frequency[i - 1])))
@@ -96,8 +103,10 @@ def main():
         for mode, gain in (("dm", dm_gain), ("cm", cm_gain)):
             try:
                 unity, margin = crossover(frequency, gain)
-            except BenchError as error:
-                raise BenchError(f"OTA {k}, phase {phase}, {mode} loop: {error}") from None
+            except BrokenLoop as error:
+                # A loop that cannot regulate has no margin, so it is printed as zero and fails its row.
+                print(f"note: OTA {k}, phase {phase}, {mode} loop: {error}; margin printed as 0", file=sys.stderr)
+                unity, margin = 0.0, 0.0
             print(f"{mode}_ugf_ota{k}_ph{phase}_mhz = {unity / 1e6:.4g}")
             print(f"{mode}_pm_ota{k}_ph{phase}_deg = {margin:.4g}")
             print(f"{mode}_dc_gain_ota{k}_ph{phase}_db = {20 * math.log10(abs(gain[0])):.4g}")

@@ -4,6 +4,7 @@ Design failures
 Each entry gives what failed, its cause and the fix. Attempts at a limit that is still missed are numbered.
 Figures come from ngspice on the schematic netlists, from ``signoff sim`` runs of the named bench and corner
 or from decks of the named block alone, made on 2026-12-23 and 2026-12-24 at the commit before each fix.
+Figures on the capacitor array say whether they come from its extraction.
 Figures called ideal or the branch table's are computed by model/coefficients.py.
 
 Coefficients
@@ -52,8 +53,37 @@ Switches and amplifiers
   3.1 % at ss_hot, and the ripple at ss_hot from 0.11 to 0.13 dB. The response rows still hold, and the
   start-up row is a limit of the specification, so the larger capacitors stay.
 
+Capacitor array
+---------------
+
+- **Floating shields.** In the first drawing the vss strips on the right of each column reached no via, and
+  the extraction listed them as nets of their own. Fix: vias from every strip to the dummy ring's plate.
+- **Ratio error, attempt 1.** With each track running only from its net's furthest unit to its channel, the
+  extracted array missed the ratio row: 0.39 % on one half and 0.17 % differential at tt, against 0.05 %
+  (``caps_ratio`` at tt on the extraction). Cause: a met4 track that crosses another unit's capm couples to
+  that unit's bottom plate, about 0.37 fF a unit crossed in Magic's extraction of small probe layouts, and
+  tracks of different lengths crossed different units. Fix: every track runs the full height of its column,
+  so both halves of a branch cross the same units. The differential error is now below 1e-5 %, while one half
+  alone still reads up to 0.48 % (ff_cold), which the differential circuit cancels.
+
 Benches
 -------
+
+- **The ADC's switch read as filter gain.** At 300 kHz the response bench read 0.09 dB above the branch
+  table at tt and 0.11 dB at ff_cold. A two-tone copy of the response deck that read both the ADC's held
+  value and outp/outn (tt, ss_hot, ff_cold, schematic, commit c576b5c) showed the whole difference in the
+  read-out: the held value stood 0.107 dB (tt), 0.095 dB (ss_hot) and 0.124 dB (ff_cold) above the outputs
+  themselves, flat over frequency. Cause: the bench's ADC samples without bottom-plate switching, so its
+  take switch leaves a charge on the 2 pF that follows the signal. The gate area of the transmission gate
+  (5.8 um2) gives about 1.2 %, which is 0.1 dB. Fix: the benches read outp and outn 0.5 ns before smp falls
+  and keep the ADC as the load. The gain at 100 kHz at tt went from +0.034 to -0.076 dB, and HD3 at ss_cold
+  from -67.1 to -64.1 dBc (``response`` at tt and ``hd3`` at ss_cold, schematic, commit a7a2966, against the CI run of 2e50018).
+- **Floating branch noise counted as a lasting charge.** The first noise bench injected the kT/C of the
+  floating input branch as a charge left on the summing node every period. The floating capacitor's top plate
+  rejoins the summing node on every phi2 and takes its sampled charge back, so that charge stays only through
+  phi1 and reaches the output through the hold path alone. Fix: the bench now carries it that way, and a
+  time-stepped charge model in ``tests/test_noise.py`` checks the path. The term fell from 15.1 to 2.7 uVrms
+  at tt (``noise`` at tt, schematic, commit 8586ef3).
 
 - **Integrators at the rails at t = 0.** The first transient runs started from ngspice's operating point,
   in which every CMFB node and summing node sees only capacitors. The CMFB nodes came out at 0.04 V, the
