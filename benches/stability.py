@@ -11,21 +11,28 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
-from networks import OPTIONS, checked_op, network, nodesets  # noqa: E402
+from networks import OPTIONS, array_ports, checked_op, network, nodesets  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
 
+class BrokenLoop(Exception):
+    pass
+
+
 def crossover(frequency, gain):
-    """Unity-gain frequency and phase margin of a loop gain T (negative feedback: T real and positive at DC)."""
+    """Unity-gain frequency and phase margin of a loop gain T (negative feedback: T real and positive at DC).
+
+    A loop that cannot regulate (no gain, positive feedback at DC, or no crossover in the sweep) raises
+    BrokenLoop, which the bench prints as a zero margin."""
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 1:
-        raise BenchError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is below 1")
+        raise BrokenLoop(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is below 1")
     if abs(phase[0]) > 45:
-        raise BenchError(f"loop gain at {frequency[0]:.3g} Hz has phase {phase[0]:.0f} deg, so the loop is not negative feedback")
+        raise BrokenLoop(f"loop gain at {frequency[0]:.3g} Hz has phase {phase[0]:.0f} deg, so the loop is not negative feedback")
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0:
-        raise BenchError("loop gain never falls below 1 in the sweep")
+        raise BrokenLoop("loop gain never falls below 1 in the sweep")
     i = below[0]
     fraction = math.log(magnitude[i - 1]) / (math.log(magnitude[i - 1]) - math.log(magnitude[i]))
     unity = math.exp(math.log(frequency[i - 1]) + fraction * (math.log(frequency[i]) - math.log(frequency[i - 1])))
@@ -45,11 +52,11 @@ def read_loops(path, count):
     return data[:, 0], [data[:, 3 * n + 1] + 1j * data[:, 3 * n + 2] for n in range(count)]
 
 
-def loop_deck(branches, header, netlist, k, phase, settled):
+def loop_deck(branches, header, netlist, k, phase, settled, ports):
     """One phase network with its operating point and the four AC sweeps of Middlebrook's method."""
     x = f"xloop{k}{phase}"
     lines = [preamble(f"* OTA {k} in phase {phase}", header, netlist, parents=False), OPTIONS,
-             f".subckt loop{k}{phase} anchor", network(branches, k, phase, settled), f".ends loop{k}{phase}",
+             f".subckt loop{k}{phase} anchor", network(branches, k, phase, settled, ports), f".ends loop{k}{phase}",
              f"{x} 0 loop{k}{phase}", nodesets(x, settled)]
     control = [".control", "op", f"let outcm = (v({x}.outp)+v({x}.outn))/2", "print outcm"]
     sources = {("dm", "v"): ("vinject_p", "vinject_n"), ("dm", "i"): ("iinject_p", "iinject_n"),
@@ -74,6 +81,7 @@ def loop_deck(branches, header, netlist, k, phase, settled):
 def main():
     header, netlist, folder = environment()
     branches = read_table(ROOT / "model/branches.csv")
+    ports = array_ports(netlist)
     settled = settle(folder, header, netlist)
 
     # PHASE NETWORKS, ONE DECK EACH
@@ -82,7 +90,7 @@ def main():
     loops = {"dm": [], "cm": []}
     for k, phase in cases:
         name = f"loop{k}{phase}"
-        log = run(folder, name, loop_deck(branches, header, netlist, k, phase, settled[(k, phase)]))
+        log = run(folder, name, loop_deck(branches, header, netlist, k, phase, settled[(k, phase)], ports))
         checked_op(log, name, k, phase, settled[(k, phase)])
         for mode in ("dm", "cm"):
             frequency, (by_voltage,) = read_loops(folder / f"{name}_{mode}_v.dat", 1)
@@ -95,8 +103,10 @@ def main():
         for mode, gain in (("dm", dm_gain), ("cm", cm_gain)):
             try:
                 unity, margin = crossover(frequency, gain)
-            except BenchError as error:
-                raise BenchError(f"OTA {k}, phase {phase}, {mode} loop: {error}") from None
+            except BrokenLoop as error:
+                # A loop that cannot regulate has no margin, so it is printed as zero and fails its row.
+                print(f"note: OTA {k}, phase {phase}, {mode} loop: {error}; margin printed as 0", file=sys.stderr)
+                unity, margin = 0.0, 0.0
             print(f"{mode}_ugf_ota{k}_ph{phase}_mhz = {unity / 1e6:.4g}")
             print(f"{mode}_pm_ota{k}_ph{phase}_deg = {margin:.4g}")
             print(f"{mode}_dc_gain_ota{k}_ph{phase}_db = {20 * math.log10(abs(gain[0])):.4g}")
