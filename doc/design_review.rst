@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, and the findings below were fixed in it. A second
 reading of the plan added R2-1 and R2-2. Work on the first circuits changed the plan in three places
-(P-1 to P-3), and each change is entered here with the case that forced it. No limit of the specification
-was eased by any fix.
+(P-1 to P-3), and each change is entered here with the case that forced it. A review of the first landed
+design added R3-1 to R3-5. No limit of the specification was eased by any fix.
 
 The failing cases of DR-1 to DR-10 are the plan reviewers' hand calculations. Our own figures come from
 ngspice on the schematic netlists, except those called the branch table's, which model/coefficients.py
@@ -48,7 +48,8 @@ commit before the fix, as each entry says.
      - The stability, noise and step benches run a clocked transient of the whole filter first and tie every
        summing node and CMFB node of the phase networks to its settled value. The plan's 1 TOhm tie turns the
        9 pA of junction leakage at ss_hot into volts, so each tie is 100 GOhm, bootstrapped so that it
-       carries no current at any swept frequency, with a DC servo that holds its node within 9 mV.
+       carries no current at any swept frequency, with a DC servo that holds its node within 9 mV. The tie
+       and servo resistors are noiseless (R3-2).
      - ``stability`` and ``noise`` fail when an output common mode moves more than 20 mV from the transient
        or when the log shows a transient operating point.
    * - DR-4
@@ -96,9 +97,11 @@ commit before the fix, as each entry says.
    * - DR-10
      - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
      - minor
-     - Samples are read 1 ns after the falling edge of smp, and the bench's ADC capacitor is reset only from
-       5.4 ns (ff_cold) to 7.2 ns (tt) after it (a deck of the ADC load alone, schematic). A reset that followed
-       the edge by 0.3 ns read the passband 4.5 dB low (``response`` at tt on commit b351039).
+     - The benches read outp and outn 0.5 ns before smp falls, while the ADC's 2 pF is still connected, so
+       neither the kick nor the ADC's own take switch enters the figure (R3-5). The bench's ADC capacitor is
+       reset only from 5.4 ns (ff_cold) to 7.2 ns (tt) after the edge (a deck of the ADC load alone,
+       schematic). A reset that followed the edge by 0.3 ns read the passband 4.5 dB low (``response`` at tt
+       on commit b351039).
      - ``model/tones.py`` finds the edges, tested in ``tests/test_tones.py``. The response, hd3 and offset
        benches read their samples that way.
    * - R2-1
@@ -140,3 +143,61 @@ commit before the fix, as each entry says.
      - The input pair, the PMOS cascodes and the PMOS halves of the switches are pfet_01v8_lvt. The current
        sources stay standard-Vt for their matching.
      - Stability and offset benches.
+   * - R3-1
+     - The noise bench weighted each OTA's output noise as a voltage read by the branches downstream, so
+       its transfer was 0 at DC. The same summing-node error leaves a charge on the OTA's own integrating
+       capacitor every period, as the offset does, with DC gains of 2.47, 1.20 and 1.27. The bench read
+       85.7 uVrms at tt (CI run of 2e50018).
+     - serious
+     - Each OTA's noise is referred to its summing node and carried through the charge equations of the
+       branch table phase by phase, the same equations that give the offset gains. The corrected bench read
+       108.9 uVrms at tt and 118.5 uVrms at ss_hot on the first OTA (``noise``, schematic, commit 8586ef3),
+       which the faster OTA of R3-3 brought to 92.9 and 101.6 uVrms (``noise`` on the extracted array,
+       commit cbe2c1d).
+     - ``tests/test_noise.py`` checks that each OTA's noise transfer at DC equals the offset gain of the
+       branch table, also in a time-stepped charge model, and ``noise`` runs at tt and ss_hot (row ``noise``).
+   * - R3-2
+     - The 100 GOhm bootstrapped ties removed the tie's signal current but not its thermal noise, about
+       18 uV/sqrt(Hz) at 1 Hz on OTA 1's integrating capacitor, which the corrected transfer would integrate
+       into about 1 mVrms on a linear grid.
+     - moderate
+     - The tie and servo resistors carry ``noisy=0``, and the band integral runs on a log grid from 1 Hz to
+       400 kHz.
+     - ``tests/test_noise.py`` checks that every tie and servo resistor of every phase network is noiseless
+       and integrates a known flicker spectrum on the log grid.
+   * - R3-3
+     - The CMFB drove 3.4 pF of sink gate (half of each folding sink), which forced 1 pF sense and 0.5 pF
+       refresh capacitors onto every OTA output. The step residual at 54 ns was 1.01, 1.02 and 0.23 % at
+       tt and 3.12, 2.91 and 1.18 % at ss_hot (CI run of 2e50018).
+     - moderate
+     - The CMFB controls a quarter of each sink (13 units of 3 um a side, 1.3 pF for both sides), with
+       750 fF sense and 250 fF refresh capacitors. The OTA's input pair became 640/0.5 um on a 320 uA tail
+       with 20 fF compensation. On the schematic array the residuals fell to 0.030, 0.047 and 0.0005 % at tt.
+       On the extracted array they read 0.46, 0.51 and 0.030 % at tt and 1.49, 1.53 and 0.26 % at ss_hot,
+       because the array's wiring loads the summing nodes and outputs (see the settling attempts in the
+       design failures). The supply power rose from 2.51 to 3.05 mW at tt (``response`` at tt, extracted
+       array, commit cbe2c1d), against 3.2 mW.
+     - ``settling`` at every corner (rows ``settle_ota1`` to ``settle_ota3``, still in the pending list),
+       ``stability``, ``startup`` and the output common-mode error that ``stability`` prints
+       (``op_cm_error_*``, within 3.7 mV of the transient at every corner).
+   * - R3-4
+     - Every CMFB refresh capacitor returned to vbn, the bias line of all three OTAs, so each phi1 put about
+       15 fC on it, a 1.3 mV step that coupled the three common-mode loops.
+     - minor
+     - Each CMFB has its own refresh reference, a 20 uA replica of one folding node whose diode is a copy of
+       a CMFB sink unit, on a 500 fF store. vbn carries no switched charge.
+     - ``stability``, ``startup`` and ``response``, which run the three CMFBs together.
+   * - R3-5
+     - At 300 kHz the response bench read about 0.1 dB above the branch table at tt and ff_cold and close to
+       it at the slow corners.
+     - note
+     - Short runs split the difference (two-tone copies of the response deck, schematic, commit c576b5c).
+       The bench's ADC held its sample 0.107 dB (tt), 0.095 dB (ss_hot) and 0.124 dB (ff_cold) above
+       outp/outn, flat over frequency, which is the charge of its take switch. The benches now read
+       outp/outn 0.5 ns before smp falls. V3 itself sat -0.023 and -0.015 dB from the branch table at 100
+       and 300 kHz at tt, -0.018 and -0.014 dB at ff_cold and -0.086 and -0.073 dB at ss_hot. Finite OTA gain
+       (about 2000, from the stability bench) accounts for -0.016 to -0.018 dB, and the slower settling at
+       ss_hot for the other -0.06 dB. The wire-load estimates, a zero source impedance and the ADC kick's
+       recovery each moved the gain by 0.004 dB or less.
+     - The model must carry finite gain and settling to agree within 0.1 dB; its bench is in the pending
+       list. ``response`` reads outp/outn, tested in ``tests/test_tones.py``.

@@ -53,6 +53,24 @@ Switches and amplifiers
   3.1 % at ss_hot, and the ripple at ss_hot from 0.11 to 0.13 dB. The response rows still hold, and the
   start-up row is a limit of the specification, so the larger capacitors stay.
 
+- **Step residual at 54 ns, attempt 1.** The rows ``settle_ota1`` to ``settle_ota3`` (0.05 %) read 1.01,
+  1.02 and 0.23 % at tt and 3.12, 2.91 and 1.18 % at ss_hot (CI run of 2e50018). Cause: 3.4 pF of sink gate
+  on the CMFB node forced 1 pF sense capacitors onto every output. Fix tried: the CMFB controls a quarter of
+  each sink, the sense pair fell to 500 fF and the refresh capacitors to 250 fF, and each CMFB has its own
+  refresh reference. The residuals became 0.37, 0.46 and 0.034 % at tt and 1.53, 1.62 and 0.31 % at ss_hot
+  (``settling``, schematic array, commit b3bfa28), so the rows still missed.
+- **Step residual at 54 ns, attempt 2.** Cause: OTA 1 and 2 reached about 60 % of the loop bandwidth that a
+  5.8 ns time constant needs. Fix tried: an input pair of 640/0.5 um instead of 320/1 um (the same area, so
+  the same offset and flicker noise) on a 320 uA tail instead of 240 uA, and 20 fF compensation capacitors.
+  On the schematic array the rows were met at tt (0.025, 0.041 and 0.0006 %) and missed at ss_hot (0.28, 0.32
+  and 0.042 %) (``settling``, commit 7128304). With the sinks drawn as unit instances and a 750 fF sense
+  pair (commit 49f4d82) and the extracted array, they read 0.46, 0.51 and 0.030 % at tt, 1.49, 1.53 and
+  0.26 % at ss_hot, 0.76, 0.70 and 0.16 % at ss_cold and 0.078, 0.091 and 0.010 % at ff_cold (commit
+  cbe2c1d). The same commit with the schematic array (``--schematic``) reads 0.030, 0.047 and 0.0005 % at
+  tt, so the array's wiring now sets the residual. Its extraction puts 172 fF between OTA 1's summing nodes
+  and 261 fF between its outputs, and each counts twice for a differential step. The supply power rose from
+  2.51 to 3.05 mW at tt against 3.2 mW, which leaves no room for more current.
+
 Capacitor array
 ---------------
 

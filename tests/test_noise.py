@@ -275,3 +275,13 @@ def test_phase_networks_use_one_whole_array(table, integrator, phase):
         if net not in ("vcmi", "vcm", "other_out", "0"):
             assert f"cwire_{net} {net} 0 10.0f" in deck
     assert "rsettled_sum_p sum_p tie_sum_p 1e11 noisy=0" in deck
+
+
+@pytest.mark.parametrize("integrator,phase", [(k, p) for k in (1, 2, 3) for p in (1, 2)])
+def test_dc_paths_of_capacitor_only_nodes_are_noiseless(table, integrator, phase):
+    ports = networks.array_ports(ROOT / "cells/warlet_caps.spice")
+    settled = {"sum_p": 0.45, "sum_n": 0.45, "cmfb": 0.74, "out_p": 0.9, "out_n": 0.9, "outcm": 0.9}
+    deck = networks.network(table, integrator, phase, settled, ports)
+    ties = [line for line in deck.splitlines() if line.startswith(("rservo_", "rsettled_"))]
+    assert len(ties) == 6
+    assert all(line.endswith("noisy=0") for line in ties)
