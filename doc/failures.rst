@@ -65,6 +65,19 @@ Capacitor array
   tracks of different lengths crossed different units. Fix: every track runs the full height of its column,
   so both halves of a branch cross the same units. The differential error is now below 1e-5 %, while one half
   alone still reads up to 0.48 % (ff_cold), which the differential circuit cancels.
+- **Array parasitics slowed the amplifiers.** On the extracted array the step residual at 54 ns read 0.46,
+  0.51 and 0.030 % for OTAs 1, 2 and 3, against 0.030, 0.047 and 0.0005 % with the schematic array
+  (``settling`` at tt). Cause: the p and n tracks of a branch ran side by side at 0.3 um over the whole column,
+  which put 140 to 260 fF between the two halves of each integrating capacitor's nets. The vss strip also sat
+  beside the n bottoms only, so ci1_n_b carried 100 fF more to vss than ci1_p_b. Fix: a column now holds the
+  tracks of one half, a vss split and those of the other half, on each side of the middle shield. Every met4
+  lane over the plates adds about 0.15 fF/um to the bottom plates under it, so the splits are drawn only in
+  columns with two branches. Bottom tracks stop at their last unit, because they couple only to other bottoms.
+  Column -x takes the opposite lane order to column x, except in the two column pairs that the integrating
+  capacitor's odd units leave uneven, so the halves stay alike and the differential error stays near zero.
+  The residuals fell to 0.157, 0.232 and 0.0084 %, so OTAs 1 and 2 still miss 0.05 % on this array. The
+  differential error now reads at most 0.0002 %, and one half alone reads up to 0.35 % (``caps_ratio``,
+  ff_cold).
 
 Benches
 -------

@@ -26,14 +26,16 @@ PLATE = (8240, 5280)        # capm, then the bottom-track landing strip on the r
 PLATE_TOP = (140, 140, 5140, 5140)   # capm on its plate
 VIA = 200
 VIA_ROWS = [280 + 400 * row for row in range(12)]
-TOP_TRACK_X = [380 + 640 * track for track in range(4)]
-BOTTOM_TRACK_X = [6130 + 640 * track for track in range(4)]
-DUMMY_TOP_X, DUMMY_BOTTOM_X = 4860, 5480
 TRACK_HALF = 170
-# Tops run in met4 over capm and bottoms in met4 over the landing strip. A vss strip lies between them and
-# another against the next column's tops, so no summing-node track runs beside a driven one.
-VSS_STRIPS = [(4690, 5660), (8520, 8860)]
-SHIELD_VIA_X = 8690         # ties the right strip to the ring plate
+# Met4 lanes of a column, left to right: the tops of one half, a vss split, the tops of the other half, the
+# middle shield, the bottoms in the same order about their own split, and the edge shield against the next
+# column's tops. A track's neighbours are shields or tracks of its own half.
+TOP_TRACK_X = [380, 1250, 2990, 3860]       # outer and inner of the first half, inner and outer of the second
+BOTTOM_TRACK_X = [5380, 6050, 7380, 8050]
+TOP_SPLIT_X = 2120
+MIDDLE_SHIELD_X = 4730      # over capm, so it ties the dummies' tops
+BOTTOM_SPLIT_X = 6715       # on the landing strip, so it ties the dummies' plates
+EDGE_SHIELD_X = 8935
 
 # CHANNELS
 CHANNEL_GAP = 1300          # met3 keeps 1.2 um from a bottom plate and 1.34 um from capm
@@ -157,6 +159,37 @@ def centroid(block, name, half):
     return (sum(x for x, _ in sites) * PITCH_X / len(sites) / 1000, sum(y for _, y in sites) * PITCH_Y / len(sites) / 1000)
 
 
+def swapped(block, x):
+    """Whether column x of a block takes the n half in the lanes that the p half takes elsewhere.
+
+    Column -x holds the units of column x with the halves exchanged. Where the halves have equal counts there,
+    column -x takes the other lane order, so each half sits in every lane equally often. The odd units of an
+    integrating capacitor leave two column pairs uneven. Each of those pairs keeps one order on both sides,
+    so a lane's coupling cancels in the differential ratio, and the two pairs take opposite orders."""
+    def uneven(column):
+        found = {}
+        for (site, _), (name, half) in block.units.items():
+            if site == column:
+                found[name] = found.get(name, 0) + (1 if half == "p" else -1)
+        return any(found.values())
+
+    pairs = [pair for pair in range(1, block.pairs + 1) if uneven(pair) or uneven(-pair)]
+    if abs(x) in pairs:
+        return pairs.index(abs(x)) % 2 == 1
+    return x < 0
+
+
+def lanes(block, x, order):
+    """Lane index of each branch half in column x: 0 and 1 for the first half, 3 and 2 for the other."""
+    first_half, second_half = HALVES[::-1] if swapped(block, x) else HALVES
+    names = sorted({name for (column, _), (name, _) in block.units.items() if column == x}, key=order.index)
+    lane = {}
+    for rank, name in enumerate(names):
+        lane[(name, first_half)] = rank
+        lane[(name, second_half)] = len(TOP_TRACK_X) - 1 - rank
+    return lane
+
+
 # DRAWING
 def draw(branches, blocks, path):
     import klayout.db as db
@@ -177,7 +210,6 @@ def draw(branches, blocks, path):
     rows = blocks[0].rows + 2
 
     # RING OF DUMMIES ON ONE VSS PLATE
-    ring = [(column, row) for column in range(columns) for row in range(rows) if column in (0, columns - 1) or row in (0, rows - 1)]
     right = (columns - 1) * PITCH_X + PLATE[0]
     upper = (rows - 1) * PITCH_Y + PLATE[1]
     box(MET3, 0, 0, right, PLATE[1])
@@ -187,64 +219,88 @@ def draw(branches, blocks, path):
 
     # UNITS AND DUMMIES
     top_tracks, bottom_tracks = {}, {}      # (column, x) -> net
+    reach = {}                              # (column, x) -> top end of a bottom track
+    paired = set()                          # columns holding two branches
+    dummies = {column: set(range(rows)) if column in (0, columns - 1) else {0, rows - 1} for column in range(columns)}
+    order = [branch.name for branch in branches]
     first = 1
     for block in blocks:
         centre = first + block.pairs
-        column_nets = {}
-        for (x, y), (name, half) in block.units.items():
-            column_nets.setdefault(centre + x, set()).add((name, half))
         for column in range(first, first + block.columns):
-            order = sorted(column_nets.get(column, ()), key=lambda unit: ([branch.name for branch in branches].index(unit[0]), unit[1]))
-            slot = {unit: index for index, unit in enumerate(order)}
+            lane = lanes(block, column - centre, order)
+            if len(lane) > len(HALVES):
+                paired.add(column)
             for row in range(1, rows - 1):
                 x0, y0 = column * PITCH_X, row * PITCH_Y
                 box(MET3, x0, y0, x0 + PLATE[0], y0 + PLATE[1])
                 unit = block.units.get((column - centre, row - 1 - ROW_PAIRS))
                 if unit is None:
-                    vias(x0 + DUMMY_TOP_X, y0)
-                    vias(x0 + DUMMY_BOTTOM_X, y0)
+                    dummies[column].add(row)
                     continue
                 name, half = unit
-                top_x = x0 + TOP_TRACK_X[slot[unit]]
-                bottom_x = x0 + BOTTOM_TRACK_X[slot[unit]]
+                top_x = x0 + TOP_TRACK_X[lane[unit]]
+                bottom_x = x0 + BOTTOM_TRACK_X[lane[unit]]
                 vias(top_x, y0)
                 vias(bottom_x, y0)
                 top_tracks[(column, top_x)] = f"{name}_{half}_t"
                 bottom_tracks[(column, bottom_x)] = f"{name}_{half}_b"
+                reach[(column, bottom_x)] = max(reach.get((column, bottom_x), 0), y0 + VIA_ROWS[-1] + VIA + 100)
         first += block.columns
-    for column, row in ring:
-        x0, y0 = column * PITCH_X, row * PITCH_Y
-        vias(x0 + DUMMY_TOP_X, y0)
-        vias(x0 + DUMMY_BOTTOM_X, y0)
-        if row in (0, rows - 1) and column < columns - 1:
-            vias(x0 + SHIELD_VIA_X, y0)
+
+    # SHIELDS
+    # The splits part the halves only where a column holds two branches. Elsewhere the halves are over 2 um
+    # apart, and a full strip would load every bottom plate under it, so the bottom split reaches from each ring
+    # row only as far as the dummies it ties.
+    def strip(x, low_row, high_row):
+        box(MET4, x - TRACK_HALF, low_row * PITCH_Y + VIA_ROWS[0] - 100, x + TRACK_HALF, high_row * PITCH_Y + VIA_ROWS[-1] + VIA + 100)
+
+    middle = rows // 2
     for column in range(columns):
         x0 = column * PITCH_X
         for row in range(rows):
             y0 = row * PITCH_Y
             box(CAPM, x0 + PLATE_TOP[0], y0 + PLATE_TOP[1], x0 + PLATE_TOP[2], y0 + PLATE_TOP[3])
-        # Two vss strips a column: one between the top and bottom tracks, one against the next column's tops.
-        for left, strip_right in VSS_STRIPS[:1 if column == columns - 1 else 2]:
-            box(MET4, x0 + left, VIA_ROWS[0] - 100, x0 + strip_right, upper - PLATE[1] + VIA_ROWS[-1] + VIA + 100)
+            if row in dummies[column]:
+                vias(x0 + MIDDLE_SHIELD_X, y0)
+                vias(x0 + BOTTOM_SPLIT_X, y0)
+            if row in (0, rows - 1) and column < columns - 1:
+                vias(x0 + EDGE_SHIELD_X, y0)
+        strip(x0 + MIDDLE_SHIELD_X, 0, rows - 1)
+        if column < columns - 1:
+            strip(x0 + EDGE_SHIELD_X, 0, rows - 1)
+        if column in paired:
+            strip(x0 + TOP_SPLIT_X, 0, rows - 1)
+            strip(x0 + BOTTOM_SPLIT_X, 0, rows - 1)
+            # The top split reaches vss through the middle shield, below the tops, which start in the first unit row.
+            box(MET4, x0 + TOP_SPLIT_X, VIA_ROWS[0] - 100, x0 + MIDDLE_SHIELD_X, VIA_ROWS[0] + VIA + 100)
+        else:
+            strip(x0 + BOTTOM_SPLIT_X, 0, max(row for row in dummies[column] if row <= middle))
+            strip(x0 + BOTTOM_SPLIT_X, min(row for row in dummies[column] if row > middle), rows - 1)
+        # The middle shield reaches vss through the bottom split, above the bottoms, which end in the last unit row.
+        box(MET4, x0 + MIDDLE_SHIELD_X, upper - PLATE[1] + VIA_ROWS[-1] - 100, x0 + BOTTOM_SPLIT_X, upper - PLATE[1] + VIA_ROWS[-1] + VIA + 100)
+    first_row_top = PITCH_Y + VIA_ROWS[0] - 100
 
     # CHANNELS: tops leave upwards, bottoms downwards, so no driven bus runs beside or across a summing node.
-    # Every track runs the full height of its column, so each unit lies under the same tracks whatever its row
-    # and both halves of a branch cross the units of the other branches alike.
+    # Every top runs the full height of its column, so each unit lies under the same tops whatever its row and
+    # both halves of a branch cross the units of the other branches alike. A bottom couples only to other
+    # bottoms, which the ratios never see, so it stops at its last unit.
     def channel(tracks, upwards):
         buses = {}
         for block in blocks:
-            names = [f"{branch.name}_{half}_{'t' if upwards else 'b'}" for branch in branches if branch.integrator == block.integrator for half in HALVES]
-            for index, net in enumerate(names):
-                offset = CHANNEL_GAP + BUS_HALF + index * BUS_PITCH
-                buses[net] = [upper + offset if upwards else -offset, None, None]
+            # All p buses, one pitch left empty, then the n buses, so that no p bus runs beside an n bus.
+            mine = [branch.name for branch in branches if branch.integrator == block.integrator]
+            for index, half in enumerate(HALVES):
+                for position, name in enumerate(mine):
+                    offset = CHANNEL_GAP + BUS_HALF + (index * (len(mine) + 1) + position) * BUS_PITCH
+                    buses[f"{name}_{half}_{'t' if upwards else 'b'}"] = [upper + offset if upwards else -offset, None, None]
         for (column, x), net in tracks.items():
             bus = buses[net]
             bus[1] = x if bus[1] is None else min(bus[1], x)
             bus[2] = x if bus[2] is None else max(bus[2], x)
             if upwards:
-                box(MET4, x - TRACK_HALF, VIA_ROWS[0] - 100, x + TRACK_HALF, bus[0] + VIA // 2 + 70)
+                box(MET4, x - TRACK_HALF, first_row_top, x + TRACK_HALF, bus[0] + VIA // 2 + 70)
             else:
-                box(MET4, x - TRACK_HALF, bus[0] - VIA // 2 - 70, x + TRACK_HALF, upper - PLATE[1] + VIA_ROWS[-1] + VIA + 100)
+                box(MET4, x - TRACK_HALF, bus[0] - VIA // 2 - 70, x + TRACK_HALF, reach[(column, x)])
             box(VIA3, x - VIA // 2, bus[0] - VIA // 2, x + VIA // 2, bus[0] + VIA // 2)
         for net, (y, low, high) in buses.items():
             if low is None:

@@ -63,6 +63,37 @@ def test_both_halves_of_a_branch_share_every_column(blocks):
             assert halves == {(name, half) for name, _ in halves for half in caps.HALVES}, column
 
 
+def test_each_half_keeps_to_its_own_side_of_the_split(branches, blocks):
+    order = [branch.name for branch in branches]
+    for block in blocks:
+        for column in range(-block.pairs, block.pairs + 1):
+            lane = caps.lanes(block, column, order)
+            for half in caps.HALVES:
+                assert len({index < 2 for (_, found), index in lane.items() if found == half}) <= 1, (column, half)
+
+
+def test_lane_order_cancels_in_the_differential_ratio(branches, blocks):
+    # A lane couples its top to every plate under it. Summed over a block, that enters a branch's differential
+    # ratio as p units less n units of each column and its halves as p units plus n units, each taken with the
+    # sign of the half that holds the first lanes.
+    order = [branch.name for branch in branches]
+    for block in blocks:
+        for branch in branches:
+            if branch.integrator != block.integrator:
+                continue
+            differential = halves = 0
+            for column in range(-block.pairs, block.pairs + 1):
+                count = {half: sum(1 for (x, _), unit in block.units.items() if x == column and unit == (branch.name, half))
+                         for half in caps.HALVES}
+                if not any(count.values()):
+                    continue
+                sign = 1 if caps.lanes(block, column, order)[(branch.name, "p")] < 2 else -1
+                differential += sign * (count["p"] - count["n"])
+                halves += sign * (count["p"] + count["n"])
+            assert differential == 0, branch.name
+            assert abs(halves) <= 2, (branch.name, halves)
+
+
 def test_an_odd_count_too_small_to_centre_fails(branches):
     small = [dataclasses.replace(branch, value=1.0) if branch.name == "c2p_31" else branch for branch in branches]
     with pytest.raises(ValueError):
