@@ -70,6 +70,13 @@ Switches and amplifiers
   tt, so the array's wiring now sets the residual. Its extraction puts 172 fF between OTA 1's summing nodes
   and 261 fF between its outputs, and each counts twice for a differential step. The supply power rose from
   2.51 to 3.05 mW at tt against 3.2 mW, which leaves no room for more current.
+- **Step residual at 54 ns, attempt 3.** Fix tried: the array's tracks were redrawn so that the halves of a
+  net no longer run side by side (see "Array parasitics slowed the amplifiers" below). The residuals became
+  0.157, 0.232 and 0.0084 % at tt, 0.78, 0.92 and 0.13 % at ss_hot and 0.42, 0.40 and 0.12 % at ss_cold
+  (``settling``, extracted array, commit 1e0eb7d). OTAs 1 and 2 still miss at every corner but ff_cold, and
+  OTA 3 at the slow corners. Even on the schematic array OTAs 1 and 2 miss at ss_hot (attempt 2), so the
+  rows need either more current than the 3.2 mW supply limit leaves or another OTA topology. They stay
+  in the pending list with these figures.
 
 Capacitor array
 ---------------
