@@ -6,6 +6,9 @@ Warlet startup: supply, reference and bias current rise from zero, then a tone
 .include adc_load.inc
 .param vdd=1.8
 .options num_threads=1
+* Every node gets a 1 Tohm shunt, because the body term of the kit's xhigh_po resistor can overflow during the
+* zero-supply operating point at ff_cold, which voids the run. The shunts leak under 2 pA.
+.options rshunt=1e12
 
 * SUPPLIES RISING FROM ZERO IN 1 US
 vdd vdd 0 pwl(0 0 1u {vdd})
