@@ -78,6 +78,17 @@ Switches and amplifiers
   rows need either more current than the 3.2 mW supply limit leaves or another OTA topology. They stay
   in the pending list with these figures.
 
+- **Clock non-overlap at ff with high passives.** At the crossing of ff, -40 C, 1.9 V with high resistors
+  and capacitors the gaps read 1.53 and 1.65 ns against the plan's 2 to 5 ns, while the early leads read
+  1.02 to 1.95 ns over all eight crossings against 1 to 2 ns (``make crossings`` on 06beebd). Three changes
+  were tried (``clkgen`` at all eight crossings, schematic). Four delay stages in the gap path gave gaps of
+  2.49 to 4.72 ns and a lead of 0.92 ns. Two half-length stages ahead of the gap delay gave 2.04 to 3.91 ns
+  and a lead of 0.95 ns. The same two stages on the NOR feedback gave 1.89 ns and a lead of 0.98 ns. Cause:
+  the inverter delay chain that sets the lead spreads by a factor of 1.9 over the crossings against the
+  plan's window of 2, and any change of the edges at ff moves the shortest lead under 1 ns. A delay with less
+  spread, for example a stage starved by a copy of the bench current, would serve both the gap and the lead.
+  The clock generator is unchanged and the miss stands in the pending list.
+
 Capacitor array
 ---------------
 
