@@ -31,8 +31,8 @@ XMFN botn phi2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 a
 XMRP rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 20 uA, the load's fingers, tail half plus load over 13
 XMRPC vref vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 1/5 of an OTA load cascode
 XMRC vref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; same density as the OTA cascode, so rfold sits at the folding node
-XMRA rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; one vbn unit of the OTA sink
-XMRB rfold vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; one cmfb unit of the OTA sink, diode through the cascode
+XMRA rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; 1/13 of the vbn part of an OTA sink
+XMRB rfold vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/13 of the cmfb part, diode through the cascode
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 ; 500 fF, dominant pole of the replica and store for the refresh charge
 
 .ends warlet_cmfb

@@ -9,61 +9,14 @@ XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=64 ad=92.8 as
 XM2 foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 ; matches M1
 
 * FOLDING SINKS
-* Each side is 13 units of a 9 um vbn part and a 3 um cmfb part, and the CMFB replica is one unit. The kit
-* shifts a device's corner threshold with its total width, so only whole instances of one size track over
-* corners. A multi-finger device beside a single-finger replica left the output CM 2 to 5 mV off.
-XMSNA0 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit, three 3 um fingers at L = 3 um for offset and 1/f
-XMSNA1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA2 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA4 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA5 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA6 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA7 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA8 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA9 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA10 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA11 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNA12 foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSNB0 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit, a quarter of the sink, 1.3 pF of gate on cmfb for both sides
-XMSNB1 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB2 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB3 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB4 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB5 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB6 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB7 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB8 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB9 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB10 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB11 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSNB12 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPA0 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit, three 3 um fingers at L = 3 um for offset and 1/f
-XMSPA1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA3 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA5 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA6 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA7 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA8 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA9 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA10 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA11 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPA12 foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; vbn unit
-XMSPB0 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit, a quarter of the sink, 1.3 pF of gate on cmfb for both sides
-XMSPB1 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB3 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB4 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB5 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB6 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB7 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB8 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB9 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB10 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB11 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
-XMSPB12 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; cmfb unit
+* 3 um fingers throughout, as in the bias reference and the CMFB replica, because narrow-width effects move the
+* current of a 3 um finger about 10 % from a 6 um one. The replica is one finger group of each part. Unit
+* instances would track it more closely over corners (the output CM sits 2 to 5 mV off with the multi-finger
+* devices), but they nearly doubled the simulation time of the whole-filter benches at ff_cold.
+XMSNA foldn vbn vss vss sky130_fd_pr__nfet_01v8 w=117 l=3 nf=39 ad=17.4 as=17.4 pd=131.6 ps=131.6 ; three quarters of the sink, long L for offset and 1/f
+XMSNB foldn cmfb vss vss sky130_fd_pr__nfet_01v8 w=39 l=3 nf=13 ad=6.09 as=6.09 pd=46.06 ps=46.06 ; CM control quarter, 1.3 pF of gate on cmfb for both sides
+XMSPA foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=117 l=3 nf=39 ad=17.4 as=17.4 pd=131.6 ps=131.6 ; three quarters of the sink, long L for offset and 1/f
+XMSPB foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=39 l=3 nf=13 ad=6.09 as=6.09 pd=46.06 ps=46.06 ; CM control quarter, 1.3 pF of gate on cmfb for both sides
 
 * NMOS CASCODES
 XMCN outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; short L keeps the folding pole high
