@@ -81,10 +81,13 @@ commit before the fix, as each entry says.
    * - DR-8
      - 54 ns less 10 ns of slewing settles only to 0.19 % at tau = 7 ns.
      - minor
-     - tau <= 5.8 ns is the OTA target. The first-cut OTA misses it: the step bench read tau of 9.3 and
-       9.5 ns for OTAs 1 and 2 at ss_hot with the first CMFB (commit 4207fd4), and since the CMFB sense
-       capacitors grew to 1 pF it leaves about 3 % of a full-scale step at 54 ns there (CI run of 2e50018). The response rows still hold, because a passband signal
-       moves an integrator far less than a full-scale step, and the residual is mostly a linear error.
+     - tau <= 5.8 ns is the OTA target. The first-cut OTA missed it: the step bench read tau of 9.3 and
+       9.5 ns for OTAs 1 and 2 at ss_hot with the first CMFB (commit 4207fd4), and with 1 pF CMFB sense
+       capacitors it left about 3 % of a full-scale step at 54 ns there (CI run of 2e50018). After three
+       recorded attempts (R3-3, a faster OTA and a redrawn array) OTAs 1 and 2 still leave 0.16 to 0.23 % at
+       tt and 0.8 to 0.9 % at ss_hot on the extracted array, and the supply has no room for more current.
+       The rows stand as out of reach in the pending list. The response rows still hold, because a passband
+       signal moves an integrator far less than a full-scale step, and the residual is mostly a linear error.
      - ``settling`` at every corner: a full-scale step in each OTA's integrating network, and the ADC kick on
        OTA 3 in hold, read at 54 ns (rows ``settle_ota1`` to ``settle_ota3``, project rows at 0.05 %).
    * - DR-9

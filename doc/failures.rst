@@ -134,6 +134,19 @@ Benches
   time-stepped charge model in ``tests/test_noise.py`` checks the path. The term fell from 15.1 to 2.7 uVrms
   at tt (``noise`` at tt, schematic, commit 8586ef3).
 
+- **Start-up voided at ff_cold.** With the CMFB replica and the wider OTA the start-up deck's zero-supply
+  operating point at ff_cold hit the overflow of the xhigh_po body term described below. ngspice printed an
+  error in the vcmi divider's resistor and recovered by gmin stepping, but the error voided the run
+  (``startup`` at ff_cold, commit cbe2c1d, and at the crossing ff_high_passives). Fix: the start-up deck
+  gives every node a 1 TOhm shunt, as the harness of the other whole-filter benches does. A 0.3 us copy of
+  the deck at ff_cold then ran without the error.
+- **Unit sinks doubled the simulation time.** With each OTA's folding sinks drawn as 52 unit instances, a 3 us
+  slice of the response deck at ff_cold took 180 s of analysis, against 98 s with one multi-finger device a
+  part and 116 s for the design before the CMFB repair (the same slice with Newton statistics, extracted
+  array). The iteration count was the same, about 13 a time point against 5.5 at tt, so the extra devices
+  cost time at every iteration. Fix: one multi-finger device a part again, which leaves the output common
+  mode 2 to 5 mV off vcm, within the 10 mV that the CMFB repair allows.
+
 - **Integrators at the rails at t = 0.** The first transient runs started from ngspice's operating point,
   in which every CMFB node and summing node sees only capacitors. The CMFB nodes came out at 0.04 V, the
   outputs at the supply and the summing nodes below ground, and the filter was still recovering after 4 us.
