@@ -6,6 +6,8 @@ Warlet hd3: 100 kHz at 1 Vpp differential through the whole filter
 .include harness.inc
 .include hd3_stimulus.inc
 .param vdd=1.8
+* KLU solves the whole-filter matrix faster than the default solver.
+.options klu
 
 * 12 us to settle, then two periods of the tone (160 clock periods)
 .tran 2.5n 32.2u

@@ -5,6 +5,8 @@ Warlet offset: input shorted to vcm through the source resistors
 .include ../cells/warlet_int3.spice
 .include harness.inc
 .param vdd=1.8
+* KLU solves the whole-filter matrix faster than the default solver.
+.options klu
 vinputp inp_source 0 {vdd/2}
 vinputn inn_source 0 {vdd/2}
 

@@ -5,6 +5,8 @@ Warlet startup: supply, reference and bias current rise from zero, then a tone
 .include ../cells/warlet_int3.spice
 .include adc_load.inc
 .param vdd=1.8
+* KLU solves the whole-filter matrix faster than the default solver.
+.options klu
 .options num_threads=1
 * Every node gets a 1 Tohm shunt, because the body term of the kit's xhigh_po resistor can overflow during the
 * zero-supply operating point at ff_cold, which voids the run. The shunts leak under 2 pA.

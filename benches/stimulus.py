@@ -7,7 +7,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.tones import OUTPUT_DELAY, multitone, write_tones  # noqa: E402
 
 FS = 8e6
-SETTLE_S = 12e-6
+# The multitone record starts after 8 us, where its figures sit within 0.001 dB of a start at 12 us.
+RESPONSE_SETTLE_S = 8e-6
+HD3_SETTLE_S = 12e-6
 INBAND = [(20e3 * step, 0.02) for step in range(1, 21)]
 STOPBAND = [(1.4e6, 0.15), (2.5e6, 0.15)]
 HD3_TONE = [(100e3, 0.5, 0.0)]
@@ -25,9 +27,9 @@ def source_lines(name, tones):
 def main():
     here = Path(__file__).resolve().parent
     response = multitone(INBAND, STOPBAND)
-    write_tones(here / "response.tones", FS, SETTLE_S, 400, response, delay=OUTPUT_DELAY)
+    write_tones(here / "response.tones", FS, RESPONSE_SETTLE_S, 400, response, delay=OUTPUT_DELAY)
     (here / "response_stimulus.inc").write_text("\n".join(source_lines("in", response)) + "\n")
-    write_tones(here / "hd3.tones", FS, SETTLE_S, 160, HD3_TONE, delay=OUTPUT_DELAY)
+    write_tones(here / "hd3.tones", FS, HD3_SETTLE_S, 160, HD3_TONE, delay=OUTPUT_DELAY)
     (here / "hd3_stimulus.inc").write_text("\n".join(source_lines("in", HD3_TONE)) + "\n")
 
 

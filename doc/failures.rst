@@ -147,6 +147,17 @@ Benches
   cost time at every iteration. Fix: one multi-finger device a part again, which leaves the output common
   mode 2 to 5 mV off vcm, within the 10 mV that the CMFB repair allows.
 
+- **Response run at ff_cold past the CI budget.** With the CMFB repair and the extracted array the response
+  bench at ff_cold ran past its 40 minutes and hd3 past its 30, while tt took 17 minutes (``response`` and
+  ``hd3``, commit cbe2c1d, with other runs sharing the machine). ngspice needed about 13 Newton iterations a
+  time point there against 5.5 at tt. Device bypass halved the time at ff_cold but moved the gain at 100 kHz
+  by 0.03 dB and the ripple by 0.026 dB at tt, so it was dropped. Fix: the folding sinks went back to
+  multi-finger devices (see the unit sinks above), the transient decks use the KLU solver, which gave the
+  same response figures at tt, and the multitone record starts at 8 us instead of 12 us. Read from the same
+  waveforms, the later start moves the gain and ripple by at most 0.0005 dB and the attenuation by at most
+  0.004 dB at tt and ff_cold. The response run at ff_cold with KLU took 22 minutes (1328 s of CPU) before
+  the shorter settle (commit 625706e with the option added, other runs sharing the machine).
+
 - **Integrators at the rails at t = 0.** The first transient runs started from ngspice's operating point,
   in which every CMFB node and summing node sees only capacitors. The CMFB nodes came out at 0.04 V, the
   outputs at the supply and the summing nodes below ground, and the filter was still recovering after 4 us.
