@@ -38,8 +38,8 @@ commit before the fix, as each entry says.
        are 2.52, 1.25 and 1.28. The first-cut OTA alone reads 1.06 mV (20 mismatch seeds at tt, schematic),
        which meets the OTA 2 and 3 targets
        and misses the OTA 1 target, so the output budget rests on the offset bench.
-     - Offset bench at tt, 25 mismatch samples (row ``offset``, sigma 2.53 mV in the CI run of commit
-       2e50018). The model's offset gains and the run with a known threshold shift are not built yet and stand
+     - Offset bench at tt, 25 mismatch samples (row ``offset``, sigma 2.10 mV in the CI run of commit
+       51fba44). The model's offset gains and the run with a known threshold shift are not built yet and stand
        in the pending list.
    * - DR-3
      - Virtual grounds and CMFB nodes see only gates and capacitors, so .op floats them and the AC benches
@@ -85,18 +85,19 @@ commit before the fix, as each entry says.
        9.5 ns for OTAs 1 and 2 at ss_hot with the first CMFB (commit 4207fd4), and with 1 pF CMFB sense
        capacitors it left about 3 % of a full-scale step at 54 ns there (CI run of 2e50018). After three
        recorded attempts (R3-3, a faster OTA and a redrawn array) OTAs 1 and 2 still leave 0.16 to 0.23 % at
-       tt and 0.8 to 0.9 % at ss_hot on the extracted array, and the supply has no room for more current.
-       The rows stand as out of reach in the pending list. The response rows still hold, because a passband
+       tt and 0.78 to 0.92 % at ss_hot on the extracted array (CI run of 51fba44), and the supply has no room
+       for more current. The rows stand in the pending list with these figures. The response rows still hold, because a passband
        signal moves an integrator far less than a full-scale step, and the residual is mostly a linear error.
      - ``settling`` at every corner: a full-scale step in each OTA's integrating network, and the ADC kick on
        OTA 3 in hold, read at 54 ns (rows ``settle_ota1`` to ``settle_ota3``, project rows at 0.05 %).
    * - DR-9
      - The sign-off budget exceeds an hour on two cores.
      - moderate
-     - Short benches carry the faults. Each bench's CPU time at tt is recorded in the README: response
-       5.6 min, hd3 2.9 min, startup 2.6 min, offset 64 s a sample, the AC and step benches under 40 s.
-     - CI prints its wall time: 1259 s on 8 cores for commit 2e50018. The same ``signoff run`` under
-       ``taskset -c 0,1`` with ``-j 2`` took 2849 s and printed the same figures.
+     - Short benches carry the faults: the circuit fault reruns the stability bench (102 s) and the layout
+       fault the array's LVS. The transient decks use the KLU solver and the response record starts at 8 us.
+       Each bench's wall time at every corner is recorded in the README.
+     - CI prints its wall time: 1441 s on 8 cores for commit 51fba44, with the response bench at ff_cold
+       (1288 s) as the critical path. A run on two cores was not made for this commit.
    * - DR-10
      - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
      - minor
@@ -114,8 +115,8 @@ commit before the fix, as each entry says.
      - ``benches/networks.py`` builds each phase network from the branch table. OTA 2 on phi1 has no I2
        load and its input branches are off its summing nodes.
      - ``stability``, rows ``pm_ota2`` and ``pm_cm_ota2`` from the worse phase, and the project rows
-       ``pm_ota2_hold`` and ``pm_cm_ota2_hold`` on phi1 alone (79 to 81 and 72 to 73 degrees over the four
-       corners in the CI run of 2e50018).
+       ``pm_ota2_hold`` and ``pm_cm_ota2_hold`` on phi1 alone (77.0 to 78.7 and 80.6 to 81.1 degrees over the
+       four corners in the CI run of 51fba44).
    * - R2-2
      - A CMFB that latches an output at a wrong level still passes a settle time measured to its own final
        value.
@@ -155,8 +156,8 @@ commit before the fix, as each entry says.
      - Each OTA's noise is referred to its summing node and carried through the charge equations of the
        branch table phase by phase, the same equations that give the offset gains. The corrected bench read
        108.9 uVrms at tt and 118.5 uVrms at ss_hot on the first OTA (``noise``, schematic, commit 8586ef3),
-       which the faster OTA of R3-3 brought to 92.9 and 101.6 uVrms (``noise`` on the extracted array,
-       commit cbe2c1d).
+       which the faster OTA of R3-3 brought to 96.5 and 105.9 uVrms on the extracted array (CI run of
+       51fba44).
      - ``tests/test_noise.py`` checks that each OTA's noise transfer at DC equals the offset gain of the
        branch table, also in a time-stepped charge model, and ``noise`` runs at tt and ss_hot (row ``noise``).
    * - R3-2
@@ -173,22 +174,24 @@ commit before the fix, as each entry says.
        refresh capacitors onto every OTA output. The step residual at 54 ns was 1.01, 1.02 and 0.23 % at
        tt and 3.12, 2.91 and 1.18 % at ss_hot (CI run of 2e50018).
      - moderate
-     - The CMFB controls a quarter of each sink (13 units of 3 um a side, 1.3 pF for both sides), with
+     - The CMFB controls a quarter of each sink (39 um of 3 um fingers a side, 1.3 pF for both sides), with
        750 fF sense and 250 fF refresh capacitors. The OTA's input pair became 640/0.5 um on a 320 uA tail
        with 20 fF compensation. On the schematic array the residuals fell to 0.030, 0.047 and 0.0005 % at tt.
        On the extracted array they read 0.46, 0.51 and 0.030 % at tt and 1.49, 1.53 and 0.26 % at ss_hot,
-       because the array's wiring loads the summing nodes and outputs (see the settling attempts in the
-       design failures). The supply power rose from 2.51 to 3.05 mW at tt (``response`` at tt, extracted
-       array, commit cbe2c1d), against 3.2 mW.
+       because the array's wiring loaded the summing nodes and outputs. With the array's tracks redrawn they
+       read 0.159, 0.233 and 0.0086 % at tt and 0.78, 0.92 and 0.13 % at ss_hot (see the settling attempts in
+       the design failures). The supply power rose from 2.51 to 3.05 mW at tt against 3.2 mW, and the offset
+       sigma fell from 2.53 to 2.10 mV (CI runs of 2e50018 and 51fba44).
      - ``settling`` at every corner (rows ``settle_ota1`` to ``settle_ota3``, still in the pending list),
        ``stability``, ``startup`` and the output common-mode error that ``stability`` prints
-       (``op_cm_error_*``, within 3.7 mV of the transient at every corner).
+       (``op_cm_error_*``, within 3.4 mV of the transient at every corner), and the start-up bench's final
+       common modes, within 5 mV of vcm (CI run of 51fba44).
    * - R3-4
      - Every CMFB refresh capacitor returned to vbn, the bias line of all three OTAs, so each phi1 put about
        15 fC on it, a 1.3 mV step that coupled the three common-mode loops.
      - minor
-     - Each CMFB has its own refresh reference, a 20 uA replica of one folding node whose diode is a copy of
-       a CMFB sink unit, on a 500 fF store. vbn carries no switched charge.
+     - Each CMFB has its own refresh reference, a 20 uA replica of 1/13 of a folding node whose diode copies
+       the CMFB's part of the sink, on a 500 fF store. vbn carries no switched charge.
      - ``stability``, ``startup`` and ``response``, which run the three CMFBs together.
    * - R3-5
      - At 300 kHz the response bench read about 0.1 dB above the branch table at tt and ff_cold and close to

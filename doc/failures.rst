@@ -144,8 +144,10 @@ Benches
   slice of the response deck at ff_cold took 180 s of analysis, against 98 s with one multi-finger device a
   part and 116 s for the design before the CMFB repair (the same slice with Newton statistics, extracted
   array). The iteration count was the same, about 13 a time point against 5.5 at tt, so the extra devices
-  cost time at every iteration. Fix: one multi-finger device a part again, which leaves the output common
-  mode 2 to 5 mV off vcm, within the 10 mV that the CMFB repair allows.
+  cost time at every iteration. Fix: one multi-finger device a part again. The output common modes then
+  settle within 5 mV of vcm at every corner (``startup`` in the CI run of 51fba44), inside the 10 mV that
+  the CMFB repair allows, and the offset sigma reads 2.10 mV against 3.71 mV with the unit sinks
+  (``offset`` at tt, commit cbe2c1d).
 
 - **Response run at ff_cold past the CI budget.** With the CMFB repair and the extracted array the response
   bench at ff_cold ran past its 40 minutes and hd3 past its 30, while tt took 17 minutes (``response`` and
@@ -157,6 +159,11 @@ Benches
   waveforms, the later start moves the gain and ripple by at most 0.0005 dB and the attenuation by at most
   0.004 dB at tt and ff_cold. The response run at ff_cold with KLU took 22 minutes (1328 s of CPU) before
   the shorter settle (commit 625706e with the option added, other runs sharing the machine).
+
+- **Attempt records given as text.** The settling rows carried their three attempts as sentences in the
+  configuration's ``out_of_reach`` key, which names record files, so the CI run of 51fba44 reported those
+  rows as errors (still listed as open). Fix: the key was removed. The attempts stand in this document, and
+  the rows stay in the pending list with their figures.
 
 - **Integrators at the rails at t = 0.** The first transient runs started from ngspice's operating point,
   in which every CMFB node and summing node sees only capacitors. The CMFB nodes came out at 0.04 V, the
