@@ -7,7 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.tones import OUTPUT_DELAY, multitone, write_tones  # noqa: E402
 
 FS = 8e6
-# The multitone record starts after 8 us, where its figures sit within 0.001 dB of a start at 12 us.
+# The multitone record starts after 8 us. Gain and ripple sit within 0.001 dB and the attenuation within
+# 0.01 dB of a start at 12 us.
 RESPONSE_SETTLE_S = 8e-6
 HD3_SETTLE_S = 12e-6
 INBAND = [(20e3 * step, 0.02) for step in range(1, 21)]

@@ -51,7 +51,8 @@ and ``startup`` at three, because the whole filter already starts at ss_cold in 
 targets are those of the sign-off configuration. The clock generator's are the plan's non-overlap of 2 to
 5 ns, an early lead of 1 to 2 ns and a phase window of at least 54 ns.
 
-Every block works at every crossing. The switches, the amplifier margins, the start-up and the clock
+The figures below come from ``make crossings`` on f1d0c8c, with schematic transistors on the extracted
+array. Every block works at every crossing. The switches, the amplifier margins, the start-up and the clock
 generator's early leads and windows meet their targets everywhere. Two targets are missed:
 
 - The step residual at 54 ns misses 0.05 % at all four amplifier crossings for OTAs 1 and 2 (0.14 to

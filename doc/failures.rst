@@ -81,7 +81,7 @@ Switches and amplifiers
 - **Clock non-overlap at ff with high passives.** At the crossing of ff, -40 C, 1.9 V with high resistors
   and capacitors the gaps read 1.53 and 1.65 ns against the plan's 2 to 5 ns, while the early leads read
   1.02 to 1.95 ns over all eight crossings against 1 to 2 ns (``make crossings`` on 06beebd). Three changes
-  were tried (``clkgen`` at all eight crossings, schematic). Four delay stages in the gap path gave gaps of
+  were tried (``clkgen`` at all eight crossings, schematic, each a local change on 06beebd). Four delay stages in the gap path gave gaps of
   2.49 to 4.72 ns and a lead of 0.92 ns. Two half-length stages ahead of the gap delay gave 2.04 to 3.91 ns
   and a lead of 0.95 ns. The same two stages on the NOR feedback gave 1.89 ns and a lead of 0.98 ns. Cause:
   the inverter delay chain that sets the lead spreads by a factor of 1.9 over the crossings against the
@@ -143,7 +143,7 @@ Benches
 - **Unit sinks doubled the simulation time.** With each OTA's folding sinks drawn as 52 unit instances, a 3 us
   slice of the response deck at ff_cold took 180 s of analysis, against 98 s with one multi-finger device a
   part and 116 s for the design before the CMFB repair (the same slice with Newton statistics, extracted
-  array). The iteration count was the same, about 13 a time point against 5.5 at tt, so the extra devices
+  array, on 06beebd with and without the unit sinks and on d74391f). The iteration count was the same, about 13 a time point against 5.5 at tt, so the extra devices
   cost time at every iteration. Fix: one multi-finger device a part again. The output common modes then
   settle within 5 mV of vcm at every corner (``startup`` in the CI run of 51fba44), inside the 10 mV that
   the CMFB repair allows, and the offset sigma reads 2.10 mV against 3.71 mV with the unit sinks
