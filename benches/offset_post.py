@@ -13,12 +13,16 @@ START_S = 6e-6
 COUNT = 32
 
 
-def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    time, (clock, output) = read_wrdata(folder / "offset.dat", 2)
+def sampled_outputs(path):
+    time, (clock, output) = read_wrdata(path, 2)
     edges = falling_edges(time, clock, (clock.max() + clock.min()) / 2)
     record = take_record(edges, START_S, COUNT, FS)
-    samples = sample_at(time, output, record + OUTPUT_DELAY)
+    return sample_at(time, output, record + OUTPUT_DELAY)
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    samples = sampled_outputs(folder / "offset.dat")
     print(f"vos_mv = {samples.mean() * 1e3:.6g}")
     print(f"vos_spread_mv = {(samples.max() - samples.min()) * 1e3:.6g}")
     return 0
