@@ -6,12 +6,13 @@ GENERATED := model/branches.csv cells/warlet_caps.spice cells/warlet_int1.spice 
 	cells/warlet_int3.spice cells/warlet_core.spice benches/response.tones benches/response_stimulus.inc \
 	benches/hd3.tones benches/hd3_stimulus.inc
 
-.PHONY: all build layout check-generated test pytest signoff response crossings clean
+.PHONY: all build layout check-generated test pytest signoff response crossings clean seq seq-test seq-bench seq-flow startup
 
 all: build response
 
 # GENERATED SOURCES
-build: model/branches.csv cells/warlet_core.spice benches/response.tones build/layout/warlet_caps.gds
+build: model/branches.csv cells/warlet_core.spice benches/response.tones build/layout/warlet_caps.gds \
+	build/seq/warlet_seq.spice build/seq/warlet_seq.vvp
 
 model/branches.csv: model/coefficients.py
 	$(PYTHON) model/coefficients.py --table $@
@@ -25,6 +26,36 @@ benches/response.tones benches/response_stimulus.inc benches/hd3.tones benches/h
 # CAPACITOR ARRAY
 build/layout/warlet_caps.gds: layout/caps.py model/branches.csv
 	$(PYTHON) layout/caps.py --out $@
+
+# SEQUENCER
+build/seq/warlet_seq.v build/seq/warlet_seq.json &: rtl/warlet_seq.sv rtl/synth.tcl
+	mkdir -p build/seq
+	yosys -q -l build/seq/synth.log -c rtl/synth.tcl -- build/seq
+
+build/seq/warlet_seq.spice: rtl/netlist_spice.py build/seq/warlet_seq.json
+	$(PYTHON) rtl/netlist_spice.py build/seq/warlet_seq.json $@
+
+# Icarus image of the RTL for the start-up bench's d_cosim
+build/seq/warlet_seq.vvp: rtl/warlet_seq.sv
+	mkdir -p build/seq
+	iverilog -g2012 -o $@ $<
+
+seq: build/seq/warlet_seq.spice build/seq/warlet_seq.vvp
+
+# Icarus alone, on the RTL, while editing it
+seq-test:
+	mkdir -p build/seq
+	iverilog -g2012 -o build/seq/tb.vvp rtl/warlet_seq.sv tests/rtl/tb_warlet_seq.sv && vvp -n build/seq/tb.vvp | tail -3
+	iverilog -g2012 -o build/seq/reset.vvp rtl/warlet_seq.sv tests/rtl/tb_warlet_seq_reset.sv && vvp -n build/seq/reset.vvp | tail -2
+
+seq-bench: build
+	signoff sim signoff/warlet.toml seq_bench --out build/seq_bench
+
+seq-flow: build
+	signoff sim signoff/warlet.toml seq_flow --out build/seq_flow
+
+startup: build
+	signoff sim signoff/warlet.toml startup --corner tt --out build/startup
 
 # Redraws unconditionally, so a changed script never leaves an older GDS in place.
 layout:

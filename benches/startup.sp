@@ -19,8 +19,22 @@ rreference vcm_source vcm 50
 ibias vdd ibias pwl(0 0 1u 10u)
 vclock clock_source 0 pulse(0 {vdd} 10n 0.5n 0.5n 62n 125n)
 rclock clock_source clk 50
-* int_clr as the sequencer gives it: high through the supply ramp and 2 us after it
-vclear clr 0 pwl(0 0 1u {vdd} 3u {vdd} 3.01u 0)
+
+* SEQUENCER FROM THE RTL
+* rst_n is released and en raised once the supply is up, and clear stays low.
+vreset rst_n 0 pwl(0 0 0.9u 0 0.91u {vdd})
+venable en 0 pwl(0 0 1u 0 1.01u {vdd})
+vclearrequest clear 0 0
+asequencer_in [clk rst_n en clear] [clk_d rst_n_d en_d clear_d] sequencer_in
+.model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+asequencer [clk_d rst_n_d en_d clear_d] [bias_en_d int_clr_d ready_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/warlet_seq.vvp"] delay=0
+asequencer_out [bias_en_d int_clr_d ready_d] [bias_en_level int_clr_level ready_level] sequencer_out
+.model sequencer_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=1n t_fall=1n
+* The outputs swing from vss to the rising supply, as the standard cells' drivers would.
+bbias_en bias_en 0 v = v(vdd) * v(bias_en_level)
+bint_clr clr 0 v = v(vdd) * v(int_clr_level)
+bready ready 0 v = v(vdd) * v(ready_level)
 
 * 100 KHZ TONE OF 0.2 V DIFFERENTIAL PEAK ON THE RISING REFERENCE
 binp inp_source 0 v = v(vcm_source) + 0.1*sin(2*pi*100e3*time)
@@ -28,15 +42,18 @@ binn inn_source 0 v = v(vcm_source) - 0.1*sin(2*pi*100e3*time)
 rsourcep inp_source inp 1k
 rsourcen inn_source inn 1k
 
-* en is tied to the supply, as the sequencer leaves it after wake-up.
-xdut vdd 0 ibias vcm clk vdd clr inp inn outp outn smp warlet_core
+xdut vdd 0 ibias vcm clk bias_en clr inp inn outp outn smp warlet_core
 xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 
 .tran 2.5n 30.2u
 
 .control
-save v(smp) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn)
+save v(smp) v(vcm) v(ready_level) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn)
 run
+* ready is taken from the bridge's output, whose swing does not move with the corner's supply.
+meas tran ready_time when v(ready_level)=0.5 rise=1
+let ready_us = ready_time * 1e6
+print ready_us
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2
 let cm3 = (v(outp) + v(outn))/2
