@@ -5,7 +5,7 @@ import numpy as np
 from model.tones import measure_tone, multitone, tone_bin
 
 BOLTZMANN = 1.380649e-23
-SETTLE_PERIODS = 200        # start-up before a tone record; 1e-6 dB of transient is left after 100
+SETTLE_PERIODS = 200        # start-up before a tone record, twice what leaves 1e-6 dB of transient
 TONE_AMPLITUDE = 0.02       # differential peak per tone, as in the response bench
 STOPBAND_AMPLITUDE = 0.15
 STOPBAND_HZ = 1.2e6
@@ -126,7 +126,7 @@ class Ladder:
         self.total_c = self.hold_c + self.dumped + self.float_c
 
         # PHASE MATRICES
-        # Linear part of each phase's balance, with 1/A(0) folded in; the nonlinear rest is iterated on.
+        # The linear part of each balance carries 1/A(0), and the rest of the OTA transfer is iterated on.
         self.hold_matrix = np.diag(integrating) - self.unswitched
         self.phi2_matrix = self.hold_matrix - self.in_phase
         a0 = np.array([transfer.a0 for transfer in self.transfers])
@@ -246,12 +246,15 @@ def noise_draws(ladder, periods, seed, ota_noise):
     return draws
 
 
-def run(parameters, branches, vin, periods=None, seed=1, noise=False, ota_noise=False, first_sample_s=0.0,
+def run(parameters, branches, vin, periods=None, seed=None, noise=False, ota_noise=False, first_sample_s=0.0,
         ladder=None):
     """Output samples (V3 differential, at smp's falling edge) for an input given as one sample a period or as a
-    callable of time. Output sample n is taken at first_sample_s + n*T, from a cleared filter at n = 0."""
+    callable of time. Output sample n is taken at first_sample_s + n*T, from a cleared filter at n = 0. The seed
+    defaults to the parameters' own, or 1 where that is null."""
     ladder = ladder or Ladder(parameters, branches)
     inputs = inputs_at(ladder, vin, periods, first_sample_s)
+    if seed is None:
+        seed = 1 if parameters["seed"] is None else parameters["seed"]
     draws = noise_draws(ladder, len(inputs), seed, ota_noise) if noise or ota_noise else {}
     if ota_noise and not noise:
         draws = {name: draws[name] for name in ("ota1", "ota2")}
@@ -273,7 +276,7 @@ def tone_set(frequencies, amplitude=TONE_AMPLITUDE, stopband_amplitude=STOPBAND_
 def transfer(parameters, branches, frequencies, amplitude=TONE_AMPLITUDE, stopband_amplitude=STOPBAND_AMPLITUDE,
              count=400, settle=SETTLE_PERIODS, ladder=None):
     """Complex output over input of a multitone on exact bins, read with measure_tone as the response bench reads
-    its record; the phase is that of the output sample against the input at the same instant."""
+    its record. The phase is that of the output sample against the input at the same instant."""
     ladder = ladder or Ladder(parameters, branches)
     fs = 1.0 / ladder.period_s
     frequencies = [float(f) for f in np.atleast_1d(frequencies)]

@@ -132,7 +132,7 @@ def validate(data, branches, where="parameters"):
 
 
 def load(path, branches=None):
-    """Checked parameters from a JSON file; the branch set is checked against model/branches.csv by default."""
+    """Checked parameters from a JSON file, against the branch table of model/branches.csv unless one is given."""
     if branches is None:
         from model.coefficients import read_table
         branches = read_table(Path(__file__).resolve().parent / "branches.csv")
@@ -156,8 +156,8 @@ def dump(parameters, path):
 
 def ideal(branches, unit_f=UNIT_F, temp_c=27.0, corner="tt", vdd=1.8):
     """Parameters of a perfect filter: branch values from the table, OTAs with huge gain and no settling error,
-    no residuals, offsets or noise. Zero tau and infinite slew keep this set in memory only; write
-    nearly_ideal() where a file is needed."""
+    no residuals, offsets or noise. Zero tau and infinite slew keep this set in memory only, so
+    nearly_ideal() is written where a file is needed."""
     flat = [[volts, 1e12] for volts in (-1.0, -0.5, 0.0, 0.5, 1.0)]
     ota = {"gain": flat, "offset_v": 0.0, "tau_ns": {"phi1": 0.0, "phi2": 0.0},
            "slew_v_per_ns": {"phi1": math.inf, "phi2": math.inf}, "hold_residual": 0.0,

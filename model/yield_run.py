@@ -33,7 +33,7 @@ def cap_corner(corner):
 
 def kit_figures(pdk_root, corner):
     """sw_mm_cmim from models_global.spice and the edge growth sw_cap_mim_dw (m) of the cap corner file, with
-    corner_factor as sky130.lib.spice sets it; the Monte Carlo terms are left out."""
+    corner_factor as sky130.lib.spice sets it. The Monte Carlo terms are left out."""
     folder = Path(pdk_root) / "sky130A/libs.tech/combined/continuous"
     try:
         text_global = (folder / "models_global.spice").read_text()

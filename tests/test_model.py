@@ -127,7 +127,7 @@ def test_phi2_residual_in_the_whole_filter(table):
     lost = residual * switched / (co.hold_units(table, 2) + switched)
     late = (1 - residual) / (1 - lost)
 
-    # Held V2 integrates with C/(1 - lost); the direct branches see V2 at the end of phi2, which has covered
+    # Held V2 integrates with C/(1 - lost). The direct branches see V2 at the end of phi2, which has covered
     # only `late` of the step from the held value before it.
     frequencies = np.array(PASSBAND + [1.4e6])
     matrix, drive = co.system(table, frequencies)
