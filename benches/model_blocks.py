@@ -139,22 +139,24 @@ def clock_deck(header, netlist):
              "",
              f".tran 0.2n {CLOCK_STOP_NS:g}n 0 0.2n",
              ".save v(phi1) v(phi2) v(phi1e) v(phi2e)",
-             f".meas tran phi1_rise find time when v(phi1)='vdd/2' rise=1 td={CLOCK_FROM_NS:g}n",
-             f".meas tran phi1e_fall find time when v(phi1e)='vdd/2' fall=1 td={CLOCK_FROM_NS:g}n",
-             f".meas tran phi2_rise find time when v(phi2)='vdd/2' rise=1 td={CLOCK_FROM_NS:g}n",
-             f".meas tran phi2e_fall find time when v(phi2e)='vdd/2' fall=1 td={CLOCK_FROM_NS + 75:g}n",
-             ".meas tran window1_ns param='(phi1e_fall - phi1_rise)*1e9'",
-             ".meas tran window2_ns param='(phi2e_fall - phi2_rise)*1e9'",
+             *[f".meas tran phi{phase}_rise find time when v(phi{phase})='vdd/2' rise=1 td={CLOCK_FROM_NS:g}n"
+               for phase in PHASES],
+             *[f".meas tran phi{phase}e_fall{edge} find time when v(phi{phase}e)='vdd/2' fall={edge} td={CLOCK_FROM_NS:g}n"
+               for phase in PHASES for edge in (1, 2)],
              ".end"]
     return "\n".join(lines) + "\n"
 
 
 def windows(found):
-    first, second = required(found, ("window1_ns", "window2_ns"), "clock")
-    for phase, window in ((1, first), (2, second)):
+    """From each phase's rise to the first fall of its early phase after it, in ns."""
+    result = {}
+    for phase in PHASES:
+        rise, *falls = required(found, (f"phi{phase}_rise", f"phi{phase}e_fall1", f"phi{phase}e_fall2"), "clock")
+        window = min((fall - rise for fall in falls if fall > rise), default=math.nan) * 1e9
         if not 0 < window < PERIOD_NS / 2:
             raise BenchError(f"clock: phase {phase} settles for {window:.3g} ns, outside 0 to half a period")
-    return {"phi1": first, "phi2": second}
+        result[f"phi{phase}"] = window
+    return result
 
 
 def clock_windows(folder, header, netlist):

@@ -213,13 +213,31 @@ def test_array_deck_drives_each_summing_node():
 
 # CLOCK WINDOWS
 
+def edges(rise1, fall1, rise2, fall2):
+    return {"phi1_rise": rise1, "phi1e_fall1": fall1, "phi1e_fall2": fall1 + 125e-9,
+            "phi2_rise": rise2, "phi2e_fall1": fall2, "phi2e_fall2": fall2 + 125e-9}
+
+
 def test_windows():
-    assert blocks.windows({"window1_ns": 58.9, "window2_ns": 57.1}) == {"phi1": 58.9, "phi2": 57.1}
+    found = blocks.windows(edges(270e-9, 328.9e-9, 335e-9, 392.1e-9))
+    assert found["phi1"] == pytest.approx(58.9)
+    assert found["phi2"] == pytest.approx(57.1)
 
 
-@pytest.mark.parametrize("found", [{"window1_ns": 58.9}, {"window1_ns": -3.0, "window2_ns": 57.0},
-                                   {"window1_ns": 58.9, "window2_ns": 70.0}])
-def test_windows_refuse_missing_or_impossible_values(found):
+def test_windows_take_the_fall_after_the_rise():
+    found = blocks.windows(edges(270e-9, 328.9e-9, 335e-9, 267.1e-9))
+    assert found["phi2"] == pytest.approx(57.1)
+
+
+@pytest.mark.parametrize("broken", ["missing", "late", "long"])
+def test_windows_refuse_missing_or_impossible_values(broken):
+    found = edges(270e-9, 328.9e-9, 335e-9, 392.1e-9)
+    if broken == "missing":
+        del found["phi2e_fall2"]
+    elif broken == "late":
+        found["phi1_rise"] = 600e-9
+    else:
+        found["phi1e_fall1"] = 340e-9
     with pytest.raises(BenchError):
         blocks.windows(found)
 
