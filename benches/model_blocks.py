@@ -217,7 +217,8 @@ def array_capacitances(log, branches):
 # OTA AT DC
 
 def ota_deck(header, netlist):
-    """Each OTA in a DC servo that sweeps its differential output, its common mode held at vcm."""
+    """Each OTA in a DC servo that sweeps its differential output, its common mode held at vcm by a gate drive
+    that stays within the supply, as the CMFB's own does."""
     lines = [preamble("* OTA gain and offset", header, netlist, parents=False).rstrip(),
              # The servo leaves microvolts at the inputs, so the relative tolerance is tightened.
              ".options num_threads=1 reltol=1e-6",
@@ -232,7 +233,7 @@ def ota_deck(header, netlist):
                   f"xota{k} vdd 0 in{k}p in{k}n out{k}p out{k}n cmfb{k} vbn vbnc vbp vbpc warlet_ota",
                   f"bin{k}p in{k}p 0 v = v(vcmi) + (v(target) - v(out{k}p) + v(out{k}n))/2",
                   f"bin{k}n in{k}n 0 v = v(vcmi) - (v(target) - v(out{k}p) + v(out{k}n))/2",
-                  f"bcmfb{k} cmfb{k} 0 v = v(vbn) + {CM_SERVO:g}*((v(out{k}p) + v(out{k}n))/2 - v(vcm))"]
+                  f"bcmfb{k} cmfb{k} 0 v = min(max(v(vbn) + {CM_SERVO:g}*((v(out{k}p) + v(out{k}n))/2 - v(vcm)), 0), vdd)"]
     sweep = [f"dc vtarget {-TARGET_V:g} {TARGET_V:g} {TARGET_STEP_V:g}"]
     for k in OTAS:
         sweep += [f"let vd{k} = v(in{k}p) - v(in{k}n)", f"let vo{k} = v(out{k}p) - v(out{k}n)"]
