@@ -23,7 +23,7 @@ PHASES = (1, 2)
 SWITCHED = ("direct", "delayed", "floating")
 
 # CLOCK
-CLOCK_STOP_NS = 450.0
+CLOCK_STOP_NS = 540.0        # two early-phase falls after the first rise, at every corner
 CLOCK_FROM_NS = 260.0        # two periods in
 
 # OTA AT DC
