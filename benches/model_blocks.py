@@ -21,6 +21,7 @@ PERIOD_NS = 125.0
 OTAS = (1, 2, 3)
 PHASES = (1, 2)
 SWITCHED = ("direct", "delayed", "floating")
+GROUNDED = ("direct", "delayed")
 
 # CLOCK
 CLOCK_STOP_NS = 540.0        # two early-phase falls after the first rise, at every corner
@@ -169,19 +170,25 @@ def summing_tops(branches, k, half):
     return [f"{branch.name}_{half}" for branch in branches if branch.integrator == k]
 
 
+def switched_tops(branches, k, half):
+    """Tops that are grounded on phi1 and join the summing node on phi2. A floating top keeps its charge
+    through phi1, so it counts with the node."""
+    return [f"{branch.name}_{half}" for branch in branches if branch.integrator == k and branch.kind in GROUNDED]
+
+
 def array_deck(branches, header, netlist):
     """The ratio deck of the array, with each summing node's tops then driven together against the bottoms."""
     text = ratio_deck(branches, header, netlist)
     extra = []
     for k in OTAS:
         for half in HALVES:
-            group = summing_tops(branches, k, half)
-            extra += [f"alter @vtop_{name}[acmag] = 1" for name in group]
-            extra += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
-                      f"let node_{k}{half} = -({' + '.join(f'imag(i(vtop_{name}))' for name in group)})/(2*pi*{PROBE_HZ:g})",
-                      f"print node_{k}{half}"]
-            extra += [f"alter @vtop_{name}[acmag] = 0" for name in group]
-            extra.append("destroy all")
+            for label, group in (("node", summing_tops(branches, k, half)), ("switched", switched_tops(branches, k, half))):
+                extra += [f"alter @vtop_{name}[acmag] = 1" for name in group]
+                extra += [f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+                          f"let {label}_{k}{half} = -({' + '.join(f'imag(i(vtop_{name}))' for name in group)})/(2*pi*{PROBE_HZ:g})",
+                          f"print {label}_{k}{half}"]
+                extra += [f"alter @vtop_{name}[acmag] = 0" for name in group]
+                extra.append("destroy all")
     if text.count(".endc") != 1:
         raise BenchError("the array deck has no single control block")
     return text.replace(".endc", "\n".join(extra) + "\n.endc")
@@ -189,7 +196,8 @@ def array_deck(branches, header, netlist):
 
 def array_capacitances(log, branches):
     """Each half of every branch, and the rest of each summing node's array capacitance (top plates to
-    everything but their own bottoms), in farads."""
+    everything but their own bottoms), in farads: all of it with every top on the node, as on phi2, and the
+    part on the grounded tops alone, driven with the node's other tops held."""
     names = terminals(branches)
     found = charges(log, names)
     halves = {}
@@ -203,14 +211,15 @@ def array_capacitances(log, branches):
     nodes = values(log)
     stray = {}
     for k in OTAS:
-        per_half = []
+        per_half = {"node": [], "switched": []}
         for half in HALVES:
-            (total,) = required(nodes, (f"node_{k}{half}",), "array")
-            own = sum(found[(name, name)] for name in summing_tops(branches, k, half))
-            if not total > own:
-                raise BenchError(f"array: summing node {k}{half} reads {total:.4g} F, no more than its branches")
-            per_half.append(total - own)
-        stray[k] = sum(per_half) / 2
+            for label, group in (("node", summing_tops(branches, k, half)), ("switched", switched_tops(branches, k, half))):
+                (total,) = required(nodes, (f"{label}_{k}{half}",), "array")
+                own = sum(found[(name, name)] for name in group)
+                if not total > own:
+                    raise BenchError(f"array: {label} tops of {k}{half} read {total:.4g} F, no more than their branches")
+                per_half[label].append(total - own)
+        stray[k] = {label: sum(values) / 2 for label, values in per_half.items()}
     return halves, stray
 
 
@@ -260,20 +269,24 @@ def load_deck(branches, header, netlist):
              "xbias vdd 0 ibias en vbn vbnc vbp vbpc vcmi warlet_bias"]
     for k in OTAS:
         switched = [branch for branch in branches if branch.integrator == k and branch.kind in SWITCHED]
-        nets = 1 + len(switched)
+        grounded = [branch for branch in switched if branch.kind in GROUNDED]
         lines += ["", f"* OTA {k}",
                   f"xota{k} vdd 0 node{k}n node{k}p held held vbn vbn vbnc vbp vbpc warlet_ota"]
         for half in HALVES:
-            node = f"node{k}{half}"
+            node, tops = f"node{k}{half}", f"tops{k}{half}"
             sign = "" if half == "p" else " 180"
+            # The grounded tops get a drive of their own at the node's voltage, so each source reads its own net.
             lines += [f"vdrive{k}{half} {node} vcmi dc 0 ac 1{sign}",
+                      f"vtops{k}{half} {tops} vcmi dc 0 ac 1{sign}",
                       f"xclear{k}{half} {node} vcmi 0 0 warlet_nsw",
-                      f"cwire{k}{half} {node} 0 {nets * NET_F * 1e15:.1f}f"]
+                      f"cwire{k}{half} {node} 0 {(1 + len(switched) - len(grounded)) * NET_F * 1e15:.1f}f",
+                      f"cwire_tops{k}{half} {tops} 0 {len(grounded) * NET_F * 1e15:.1f}f"]
             for branch in switched:
                 tag = f"{branch.name}_{half}"
-                lines.append(f"xdump_{tag} {node} {node} on 0 warlet_nsw")
-                if branch.kind != "floating":
-                    lines.append(f"xground_{tag} {node} vcmi 0 0 warlet_nsw")
+                if branch.kind in GROUNDED:
+                    lines += [f"xdump_{tag} {tops} {node} on 0 warlet_nsw", f"xground_{tag} {tops} vcmi 0 0 warlet_nsw"]
+                else:
+                    lines.append(f"xdump_{tag} {node} {node} on 0 warlet_nsw")
     lines += ["", "* ADC SAMPLING CAPACITOR",
               "vadc adc_probe 0 dc 0 ac 1",
               f"xadc_probe adc_probe 0 sky130_fd_pr__cap_mim_m3_1 {ADC_SIDE}",
@@ -281,7 +294,8 @@ def load_deck(branches, header, netlist):
               f"let adc_f = -imag(i(vadc))/(2*pi*{PROBE_HZ:g})", "print adc_f"]
     for k in OTAS:
         lines += [f"let summing_{k} = -(imag(i(vdrive{k}p)) - imag(i(vdrive{k}n)))/2/(2*pi*{PROBE_HZ:g})",
-                  f"print summing_{k}"]
+                  f"let tops_{k} = -(imag(i(vtops{k}p)) - imag(i(vtops{k}n)))/2/(2*pi*{PROBE_HZ:g})",
+                  f"print summing_{k} tops_{k}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -326,14 +340,15 @@ def ota_dc(folder, header, netlist):
 
 
 def loads(folder, branches, header, netlist):
-    """Summing-node capacitance of each OTA outside the array, and the ADC capacitor, in farads."""
+    """Capacitance outside the array of each summing node and of its grounded tops, and the ADC capacitor, in
+    farads."""
     found = values(run(folder, "load", load_deck(branches, header, netlist)))
-    names = ["adc_f"] + [f"summing_{k}" for k in OTAS]
+    names = ["adc_f"] + [f"{label}_{k}" for k in OTAS for label in ("summing", "tops")]
     measured = dict(zip(names, required(found, names, "load")))
     for name, value in measured.items():
         if not value > 0:
             raise BenchError(f"load: {name} reads {value:.4g} F")
-    return measured["adc_f"], {k: measured[f"summing_{k}"] for k in OTAS}
+    return measured["adc_f"], {k: {"node": measured[f"summing_{k}"], "switched": measured[f"tops_{k}"]} for k in OTAS}
 
 
 # STEPS IN THE PHASE NETWORKS
@@ -516,7 +531,10 @@ def assemble(environment, windows, halves, stray, node, adc_f, dc, steps, noise)
                   "vdd": environment["vdd"], "seed": environment["seed"],
                   "clock": {"period_ns": PERIOD_NS, "settle_ns": windows},
                   "branches": halves,
-                  "summing_f": {str(k): stray[k] + node[k] for k in OTAS},
+                  # The grounded tops alone read their coupling to the node's other tops too, so taking them from
+                  # the whole node keeps the phi2 total exact and gives them the whole charge they carry away.
+                  "summing_f": {str(k): stray[k]["node"] - stray[k]["switched"] + node[k]["node"] for k in OTAS},
+                  "switched_f": {str(k): stray[k]["switched"] + node[k]["switched"] for k in OTAS},
                   "adc_f": adc_f,
                   "ota": {}}
     for k in OTAS:

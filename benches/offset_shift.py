@@ -7,8 +7,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.coefficients import offset_gains, read_table  # noqa: E402
+from model import charge, parameters  # noqa: E402
+from model.coefficients import read_table  # noqa: E402
 from model.tones import ToneError  # noqa: E402
+from model_blocks import array_capacitances, array_deck, loads  # noqa: E402
 from offset_post import sampled_outputs  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run  # noqa: E402
 
@@ -34,8 +36,22 @@ def deck(header, netlist, integrator):
     return "\n".join(lines) + "\n"
 
 
+def model_gain(folder, header, netlist, branches):
+    """OTA 1's offset gain in the charge model, with the array's branches and the summing nodes' and grounded
+    tops' capacitances from their block decks. The OTAs stay ideal, because their gain moves the offset gain by
+    under 0.1 %."""
+    halves, stray = array_capacitances(run(folder, "array", array_deck(branches, header, netlist)), branches)
+    _, node = loads(folder, branches, header, netlist)
+    chosen = parameters.ideal(branches)
+    chosen["branches"] = halves
+    chosen["summing_f"] = {str(k): stray[k]["node"] - stray[k]["switched"] + node[k]["node"] for k in (1, 2, 3)}
+    chosen["switched_f"] = {str(k): stray[k]["switched"] + node[k]["switched"] for k in (1, 2, 3)}
+    return charge.offset_gains(chosen, branches)[0]
+
+
 def main():
     header, netlist, folder = environment()
+    branches = read_table(ROOT / "model/branches.csv")
     source = (ROOT / "cells/warlet_int1.spice").read_text()
     means = {}
     for sign, tag in ((1, "plus"), (-1, "minus")):
@@ -50,10 +66,9 @@ def main():
             raise BenchError(f"{tag}: {error}") from None
         print(f"vos_{tag}_mv = {means[sign] * 1e3:.6g}")
 
-    # The source lowers the OTA's inp gate, so the loop holds s1n - s1p at the shift: a differential offset of
-    # -shift at the summing node in the branch table's sign, whose DC gain offset_gains() gives.
+    # The source lowers the OTA's inp gate, which the model's sign convention counts as an offset of -shift.
     measured = (means[1] - means[-1]) / (2 * SHIFT_V)
-    expected = -offset_gains(read_table(ROOT / "model/branches.csv"))[0]
+    expected = -model_gain(folder, header, netlist, branches)
     print(f"offset_gain_ota1_measured = {measured:.6g}")
     print(f"offset_gain_ota1_expected = {expected:.6g}")
     print(f"offset_gain_ota1_ratio = {measured / expected:.6g}")

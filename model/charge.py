@@ -123,7 +123,11 @@ class Ladder:
         for index, (k, _, _, c) in enumerate(self.floating):
             self.float_c[k] += c
             self.float_rows[k, index] = 1.0
-        self.total_c = self.hold_c + self.dumped + self.float_c
+        # Parasitics of the direct and delayed top plates join the node on phi2 and are grounded on phi1, so
+        # they carry the node's error away every period like an empty branch. This is what raises the offset
+        # gains above the branch table's.
+        self.switched_c = np.array([parameters["switched_f"][str(k)] for k in (1, 2, 3)])
+        self.total_c = self.hold_c + self.dumped + self.float_c + self.switched_c
 
         # PHASE MATRICES
         # The linear part of each balance carries 1/A(0), and the rest of the OTA transfer is iterated on.

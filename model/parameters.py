@@ -5,13 +5,13 @@ import json
 import math
 from pathlib import Path
 
-FORMAT = "warlet-model-parameters 1"
+FORMAT = "warlet-model-parameters 2"
 PHASES = ("phi1", "phi2")
 OTAS = ("1", "2", "3")
 GAIN_POINTS = 5
 GAIN_SPAN_V = 0.7
 UNIT_F = 2e-15 * 5.15 * 5.15        # 5 x 5 um MIM unit at the kit's typical density and edge growth
-TOP_KEYS = ("format", "corner", "temp_c", "vdd", "seed", "clock", "branches", "summing_f", "adc_f", "ota")
+TOP_KEYS = ("format", "corner", "temp_c", "vdd", "seed", "clock", "branches", "summing_f", "switched_f", "adc_f", "ota")
 OTA_KEYS = ("gain", "offset_v", "tau_ns", "slew_v_per_ns", "hold_residual", "noise_v2")
 
 # Sign of offset_v: the OTA gives vout = A*(v_inp - v_inn + offset_v). The summing node of an integrator is the
@@ -113,6 +113,8 @@ def validate(data, branches, where="parameters"):
 
     summing = keys(f"{where}.summing_f", data["summing_f"], OTAS)
     checked["summing_f"] = {k: number(f"{where}.summing_f.{k}", summing[k], low=0.0) for k in OTAS}
+    switched = keys(f"{where}.switched_f", data["switched_f"], OTAS)
+    checked["switched_f"] = {k: number(f"{where}.switched_f.{k}", switched[k], low=0.0) for k in OTAS}
     checked["adc_f"] = number(f"{where}.adc_f", data["adc_f"], positive=True)
 
     otas = keys(f"{where}.ota", data["ota"], OTAS)
@@ -167,6 +169,7 @@ def ideal(branches, unit_f=UNIT_F, temp_c=27.0, corner="tt", vdd=1.8):
         "clock": {"period_ns": 125.0, "settle_ns": {"phi1": 54.0, "phi2": 54.0}},
         "branches": {branch.name: {"p": branch.value * unit_f, "n": branch.value * unit_f} for branch in branches},
         "summing_f": {k: 0.0 for k in OTAS},
+        "switched_f": {k: 0.0 for k in OTAS},
         "adc_f": 2e-12,
         "ota": {k: copy.deepcopy(ota) for k in OTAS},
     }

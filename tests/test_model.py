@@ -180,6 +180,25 @@ def test_offsets_reproduce_the_offset_gains(table):
     assert found == pytest.approx([2.47, 1.20, 1.27], abs=0.01)
 
 
+def test_switched_parasitic_raises_its_offset_gain_in_proportion(table):
+    # The DC drive of an offset is the node's switched capacitance, so a parasitic of a tenth of it on OTA 1's
+    # switched tops scales OTA 1's gain by 1.1 and leaves the others alone.
+    dumped = sum(branch.value for branch in table if branch.integrator == 1 and branch.kind in ("direct", "delayed"))
+    trial = parameters.ideal(table)
+    trial["switched_f"]["1"] = 0.1 * dumped * parameters.UNIT_F
+    expected = co.offset_gains(table)
+    found = charge.offset_gains(trial, table)
+    assert found[0] == pytest.approx(1.1 * expected[0], rel=1e-4)
+    assert found[1:] == pytest.approx(expected[1:], rel=1e-4)
+
+
+def test_switched_parasitic_leaves_the_passband(table):
+    trial = with_gain(parameters.ideal(table), 1e12)
+    trial["switched_f"] = {k: 0.5e-12 for k in ("1", "2", "3")}
+    assert decibels(charge.linear_response(trial, table, PASSBAND)) == pytest.approx(
+        decibels(co.response(table, PASSBAND)[:, 2]), abs=1e-4)
+
+
 def test_ktc_noise_matches_the_noise_bench(table):
     temperature, count, start = 27.0, 2**15, 200
     ideal = parameters.ideal(table, noise.UNIT_F, temperature)

@@ -153,7 +153,7 @@ def test_input_offset_sign(offset):
 
 # CAPACITANCES
 
-def array_log(branches, unit=53e-15, parasitic=10e-15, skip=None, garble=None):
+def array_log(branches, unit=53e-15, parasitic=10e-15, switched=4e-15, skip=None, garble=None):
     names = [f"{branch.name}_{half}" for branch in branches for half in blocks.HALVES]
     own = {f"{branch.name}_{half}": branch.value * unit * (1.001 if half == "n" else 1.0)
            for branch in branches for half in blocks.HALVES}
@@ -166,6 +166,8 @@ def array_log(branches, unit=53e-15, parasitic=10e-15, skip=None, garble=None):
         for half in blocks.HALVES:
             group = blocks.summing_tops(branches, k, half)
             lines.append(f"node_{k}{half} = {sum(own[name] for name in group) + parasitic * k:.6e}")
+            group = blocks.switched_tops(branches, k, half)
+            lines.append(f"switched_{k}{half} = {sum(own[name] for name in group) + switched * k:.6e}")
     if skip:
         lines = [line for line in lines if not line.startswith(skip)]
     if garble:
@@ -180,10 +182,16 @@ def test_array_capacitances():
     assert halves["ci1"]["n"] == pytest.approx(own["ci1_n"], rel=1e-5)
     assert halves["ci1"]["n"] > halves["ci1"]["p"]
     for k in blocks.OTAS:
-        assert stray[k] == pytest.approx(10e-15 * k, rel=1e-3)
+        assert stray[k]["node"] == pytest.approx(10e-15 * k, rel=1e-3)
+        assert stray[k]["switched"] == pytest.approx(4e-15 * k, rel=1e-3)
 
 
-@pytest.mark.parametrize("cut", [{"skip": "q_ci2_n__ci2_n"}, {"skip": "node_2p"}, {"garble": "node_3n"},
+def test_switched_tops_are_the_grounded_ones():
+    found = blocks.switched_tops(BRANCHES, 1, "p")
+    assert sorted(found) == ["ci2_1_p", "cin_direct_p", "cterm1_p"]
+
+
+@pytest.mark.parametrize("cut", [{"skip": "q_ci2_n__ci2_n"}, {"skip": "node_2p"}, {"garble": "node_3n"}, {"skip": "switched_1n"},
                                  {"garble": "q_cterm1_p__cterm1_p"}])
 def test_array_capacitances_refuse_a_missing_or_garbled_value(cut):
     log, _ = array_log(BRANCHES, **cut)
@@ -315,11 +323,13 @@ def test_assembled_file_reads_back(tmp_path):
                  "hold_residual": 1e-5} for k in blocks.OTAS}
     noise = {k: {"phi1": 3e-9, "phi2": 4e-9} for k in blocks.OTAS}
     environment = {"corner": "tt", "vdd": 1.8, "temp_c": 27.0, "seed": None}
-    parameters = blocks.assemble(environment, {"phi1": 58.9, "phi2": 58.9}, halves, {1: 7e-13, 2: 3e-13, 3: 5e-13},
-                                 {1: 9e-13, 2: 9e-13, 3: 9e-13}, 2e-12, dc, steps, noise)
+    stray = {1: {"node": 7e-13, "switched": 2e-13}, 2: {"node": 3e-13, "switched": 1e-13}, 3: {"node": 5e-13, "switched": 2e-13}}
+    node = {k: {"node": 9e-13, "switched": 4e-14} for k in blocks.OTAS}
+    parameters = blocks.assemble(environment, {"phi1": 58.9, "phi2": 58.9}, halves, stray, node, 2e-12, dc, steps, noise)
     dump(parameters, tmp_path / "parameters.json")
     found = load(tmp_path / "parameters.json", BRANCHES)
-    assert found["summing_f"]["2"] == pytest.approx(1.2e-12)
+    assert found["summing_f"]["2"] == pytest.approx(1.1e-12)
+    assert found["switched_f"]["2"] == pytest.approx(1.4e-13)
     assert found["ota"]["3"]["offset_v"] == pytest.approx(3e-4)
 
 
