@@ -3,6 +3,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import charge  # noqa: E402
@@ -44,6 +46,17 @@ def tone_gains(samples, setup, first_instant):
     return found
 
 
+def sample_error(model, transistor):
+    """Rms difference of two records of the same instants, in percent of the transistor record's rms."""
+    model, transistor = np.asarray(model, float), np.asarray(transistor, float)
+    if model.shape != transistor.shape or model.size < 2:
+        raise BenchError(f"records of {model.size} and {transistor.size} samples")
+    scale = math.sqrt(np.mean(transistor ** 2))
+    if not scale > 0:
+        raise BenchError("the transistor record is empty")
+    return 100 * math.sqrt(np.mean((model - transistor) ** 2)) / scale
+
+
 def main():
     header, netlist, folder = environment()
     branches = read_table(ROOT / "model/branches.csv")
@@ -59,7 +72,8 @@ def main():
     transistor = tone_gains(samples, setup, first_instant)
 
     # MODEL ON THE SAME RECORD
-    model = tone_gains(charge.record(parameters, branches, setup, first_instant), setup, first_instant)
+    modelled = charge.record(parameters, branches, setup, first_instant)
+    model = tone_gains(modelled, setup, first_instant)
     offsets = charge.offset_gains(parameters, branches)
 
     for frequency in (100e3, 300e3):
@@ -68,6 +82,7 @@ def main():
         print(f"transistor_gain{tag}_db = {transistor[frequency]:.6g}")
     for frequency in (100e3, 300e3):
         print(f"error{frequency / 1e3:g}_db = {abs(model[frequency] - transistor[frequency]):.6g}")
+    print(f"sample_error_pct = {sample_error(modelled, samples):.4g}")
     for k, gain in enumerate(offsets, 1):
         print(f"offset_gain_ota{k} = {gain:.6g}")
     return 0
