@@ -6,7 +6,8 @@ GENERATED := model/branches.csv cells/warlet_caps.spice cells/warlet_int1.spice 
 	cells/warlet_int3.spice cells/warlet_core.spice benches/response.tones benches/response_stimulus.inc \
 	benches/hd3.tones benches/hd3_stimulus.inc
 
-.PHONY: all build layout check-generated test pytest signoff response crossings clean seq seq-test seq-bench seq-flow startup
+.PHONY: all build layout check-generated test pytest signoff response crossings spectra yield clean seq seq-test seq-bench \
+	seq-flow startup
 
 all: build response
 
@@ -84,6 +85,22 @@ crossings: build
 	$(PYTHON) benches/crossings_table.py build/crossings/spec/values.csv \
 		--run "make crossings on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes'), $$(date -u +%F)" \
 		> doc/crossings_table.rst
+
+# MODEL LONG RECORDS (outside CI)
+# One signoff sim call a corner, each into its own folder, because a call empties its output folder first.
+MODEL_JOBS ?= 2
+RUN_NAME = make $@ on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes'), $$(date -u +%F)
+
+spectra: build
+	-signoff sim benches/datasheet.toml model_spectra --corner tt -j $(MODEL_JOBS) --out build/datasheet/model_spectra_tt
+	-signoff sim benches/datasheet.toml model_spectra --corner ss_hot -j $(MODEL_JOBS) --out build/datasheet/model_spectra_ss_hot
+	$(PYTHON) benches/model_runs.py spectra --run "$(RUN_NAME)"; status=$$?; \
+		plot=build/datasheet/model_spectra_tt/spec/model_spectra/tt/spectrum.png; \
+		if [ -f $$plot ]; then cp $$plot doc/model_spectrum.png; fi; exit $$status
+
+yield: build
+	-signoff sim benches/datasheet.toml model_yield --corner tt -j $(MODEL_JOBS) --out build/datasheet/model_yield_tt
+	$(PYTHON) benches/model_runs.py yield --run "$(RUN_NAME)"
 
 # TESTS
 pytest:
