@@ -526,7 +526,7 @@ def assemble(environment, windows, halves, stray, node, adc_f, dc, steps, noise)
     return parameters
 
 
-def blocks(folder, header, netlist, branches):
+def blocks(folder, header, netlist, branches, noise=True):
     """Every block bench at this corner or sample; the checked parameter file's contents and its path."""
     environment = corner_environment()
     ports = array_ports(netlist)
@@ -536,7 +536,10 @@ def blocks(folder, header, netlist, branches):
     dc = ota_dc(folder, header, netlist)
     biases = {k: dc[k]["bias"] for k in OTAS}
     steps = phase_networks(folder, branches, header, netlist, ports, biases, windows)
-    noise = sampled_noise(folder, branches, header, netlist, ports, biases)
+    if noise:
+        noise = sampled_noise(folder, branches, header, netlist, ports, biases)
+    else:
+        noise = {k: {f"phi{phase}": 0.0 for phase in PHASES} for k in OTAS}  # gain runs are noise-free
     path = folder / "parameters.json"
     dump(assemble(environment, windows, halves, stray, node, adc_f, dc, steps, noise), path)
     try:

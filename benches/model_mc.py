@@ -15,7 +15,7 @@ FREQUENCY = 300e3
 def main():
     header, netlist, folder = environment()
     branches = read_table(ROOT / "model/branches.csv")
-    parameters, _ = blocks(folder, header, netlist, branches)
+    parameters, _ = blocks(folder, header, netlist, branches, noise=False)
     (gain,) = charge.gains(parameters, branches, [FREQUENCY])
     print(f"gain300_db = {gain:.6g}")
     return 0

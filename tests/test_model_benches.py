@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import model_agree  # noqa: E402
+import model_mc  # noqa: E402
 import model_blocks as blocks  # noqa: E402
 from model.coefficients import read_table  # noqa: E402
 from spicerun import BenchError  # noqa: E402
@@ -321,6 +322,65 @@ def test_assembled_file_reads_back(tmp_path):
     found = load(tmp_path / "parameters.json", BRANCHES)
     assert found["summing_f"]["2"] == pytest.approx(1.2e-12)
     assert found["ota"]["3"]["offset_v"] == pytest.approx(3e-4)
+
+
+# NOISE-FREE RUNS
+
+@pytest.fixture
+def staged(monkeypatch):
+    """The bench stages of blocks() replaced by fixed results; the list records each noise run."""
+    halves = {branch.name: {"p": branch.value * 53e-15, "n": branch.value * 53.1e-15} for branch in BRANCHES}
+    curve = [[volts, 1700.0] for volts in blocks.GAIN_POINTS_V]
+    dc = {k: {"gain": curve, "offset_v": 1e-4, "bias": {}} for k in blocks.OTAS}
+    steps = {k: {"tau_ns": {"phi1": 4.0, "phi2": 6.0}, "slew_v_per_ns": {"phi1": 0.1, "phi2": 0.1},
+                 "hold_residual": 1e-5} for k in blocks.OTAS}
+    noise_runs = []
+
+    def sampled_noise(*arguments):
+        noise_runs.append(arguments)
+        return {k: {"phi1": 3e-9, "phi2": 4e-9} for k in blocks.OTAS}
+
+    environment = {"corner": "tt", "vdd": 1.8, "temp_c": 27.0, "seed": 3}
+    monkeypatch.setattr(blocks, "corner_environment", lambda: environment)
+    monkeypatch.setattr(blocks, "array_ports", lambda netlist: {})
+    monkeypatch.setattr(blocks, "clock_windows", lambda *arguments: {"phi1": 58.9, "phi2": 58.9})
+    monkeypatch.setattr(blocks, "run", lambda *arguments: "")
+    monkeypatch.setattr(blocks, "array_capacitances", lambda log, branches: (halves, {k: 5e-13 for k in blocks.OTAS}))
+    monkeypatch.setattr(blocks, "loads", lambda *arguments: (2e-12, {k: 9e-13 for k in blocks.OTAS}))
+    monkeypatch.setattr(blocks, "ota_dc", lambda *arguments: dc)
+    monkeypatch.setattr(blocks, "phase_networks", lambda *arguments: steps)
+    monkeypatch.setattr(blocks, "sampled_noise", sampled_noise)
+    return noise_runs
+
+
+def test_blocks_without_noise_write_zero_variance(staged, tmp_path):
+    parameters, path = blocks.blocks(tmp_path, None, None, BRANCHES, noise=False)
+    assert not staged
+    assert path == tmp_path / "parameters.json"
+    for k in ("1", "2", "3"):
+        assert parameters["ota"][k]["noise_v2"] == {"phi1": 0.0, "phi2": 0.0}
+        assert parameters["ota"][k]["tau_ns"]["phi2"] == pytest.approx(6.0)
+
+
+def test_blocks_run_the_noise_decks_by_default(staged, tmp_path):
+    parameters, _ = blocks.blocks(tmp_path, None, None, BRANCHES)
+    assert len(staged) == 1
+    assert parameters["ota"]["2"]["noise_v2"] == {"phi1": pytest.approx(3e-9), "phi2": pytest.approx(4e-9)}
+
+
+def test_model_mc_leaves_the_noise_decks_out(monkeypatch, tmp_path, capsys):
+    requests = []
+
+    def fake_blocks(folder, header, netlist, branches, **options):
+        requests.append(options)
+        return {}, folder / "parameters.json"
+
+    monkeypatch.setattr(model_mc, "environment", lambda: (None, None, tmp_path))
+    monkeypatch.setattr(model_mc, "blocks", fake_blocks)
+    monkeypatch.setattr(model_mc.charge, "gains", lambda parameters, branches, frequencies: [-0.07])
+    assert model_mc.main() == 0
+    assert requests == [{"noise": False}]
+    assert "gain300_db = -0.07" in capsys.readouterr().out
 
 
 # TONES
