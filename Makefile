@@ -6,7 +6,7 @@ GENERATED := model/branches.csv cells/warlet_caps.spice cells/warlet_int1.spice 
 	cells/warlet_int3.spice cells/warlet_core.spice benches/response.tones benches/response_stimulus.inc \
 	benches/hd3.tones benches/hd3_stimulus.inc
 
-.PHONY: all build layout check-generated test pytest signoff response crossings spectra yield clean seq seq-test seq-bench \
+.PHONY: all build layout check-generated test pytest signoff response crossings spectra yield datasheet clean seq seq-test seq-bench \
 	seq-flow startup
 
 all: build response
@@ -101,6 +101,14 @@ spectra: build
 yield: build
 	-signoff sim benches/datasheet.toml model_yield --corner tt -j $(MODEL_JOBS) --out build/datasheet/model_yield_tt
 	$(PYTHON) benches/model_runs.py yield --run "$(RUN_NAME)"
+
+# DATASHEET
+# The plots read the run folder of a whole signoff run of signoff/warlet.toml, which `make test` leaves.
+SIGNOFF_RUN ?= build/signoff/warlet
+datasheet: build
+	signoff sim benches/datasheet.toml power_split --corner tt -j 1 --out build/datasheet/power_split_tt
+	$(PYTHON) benches/area_estimate.py
+	$(PYTHON) benches/datasheet_figures.py --run $(SIGNOFF_RUN)
 
 # TESTS
 pytest:

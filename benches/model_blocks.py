@@ -19,6 +19,10 @@ from spicerun import ROOT, BenchError, preamble, run, values  # noqa: E402
 
 PERIOD_NS = 125.0
 OTAS = (1, 2, 3)
+# Bias nodes given to every phase network as a first guess. Without them the kit's xhigh_po body term let .op
+# land on a false solution with vbn near 260 V in one mismatch sample of a faulty OTA.
+BIAS_NODES = {"vbn": "vbn", "vbnc": "vbnc", "vbp": "vbp", "vbpc": "vbpc", "vcmi": "vcmi",
+              "cm1": "xbias.cm1", "cm2": "xbias.cm2"}
 PHASES = (1, 2)
 SWITCHED = ("direct", "delayed", "floating")
 GROUNDED = ("direct", "delayed")
@@ -247,7 +251,8 @@ def ota_deck(header, netlist):
     for k in OTAS:
         sweep += [f"let vd{k} = v(in{k}p) - v(in{k}n)", f"let vo{k} = v(out{k}p) - v(out{k}n)"]
     sweep.append(f"wrdata ota_dc.dat {' '.join(f'vd{k} vo{k}' for k in OTAS)}")
-    bias = ["op"]
+    bias = ["op", *(f"let bias_{name} = v({node})" for name, node in BIAS_NODES.items()),
+            f"print {' '.join(f'bias_{name}' for name in BIAS_NODES)}"]
     for k in OTAS:
         bias += [f"let sum_p_{k} = v(in{k}n)", f"let sum_n_{k} = v(in{k}p)", f"let cmfb_{k} = v(cmfb{k})",
                  f"let out_p_{k} = v(out{k}p)", f"let out_n_{k} = v(out{k}n)",
@@ -334,7 +339,8 @@ def ota_dc(folder, header, netlist):
         names = [f"{key}_{k}" for key in ("sum_p", "sum_n", "cmfb", "out_p", "out_n")]
         sum_p, sum_n, cmfb, out_p, out_n = required(found, names, "ota_dc")
         bias = {"sum_p": sum_p, "sum_n": sum_n, "cmfb": cmfb, "out_p": out_p, "out_n": out_n,
-                "outcm": (out_p + out_n) / 2}
+                "outcm": (out_p + out_n) / 2,
+                "nodes": dict(zip(BIAS_NODES, required(found, [f"bias_{name}" for name in BIAS_NODES], "ota_dc")))}
         result[k] = {"gain": gain_curve(vd, vo), "offset_v": input_offset(vd, vo), "bias": bias}
     return result
 
@@ -394,6 +400,10 @@ def held(bias):
     return moved
 
 
+def bias_nodesets(instance, bias):
+    return ".nodeset " + " ".join(f"v({instance}.{BIAS_NODES[name]})={value:.6f}" for name, value in bias["nodes"].items())
+
+
 def step_deck(branches, k, phase, bias, ports, header, netlist):
     name, x = f"step{k}{phase}", f"xstep{k}{phase}"
     start = bias if phase == 2 else held(bias)
@@ -407,6 +417,7 @@ def step_deck(branches, k, phase, bias, ports, header, netlist):
                       + charge_pulse("large", branches, k, large, LARGE_NS[phase])) + "\n"
     lines = [preamble(f"* OTA {k}, steps in phase {phase}", header, netlist, parents=False), OPTIONS,
              f".subckt {name} anchor", body, f".ends {name}", f"{x} 0 {name}", nodesets(x, start),
+             bias_nodesets(x, bias),
              ".control", f"tran 0.1n {STOP_NS[phase]:g}n 0 0.2n",
              f"let dm = v({x}.outp)-v({x}.outn)", f"wrdata {name}.dat dm", ".endc"]
     text = "\n".join(lines).replace("{dm_p}", "0").replace("{dm_n}", "0").replace("{cm}", "0")

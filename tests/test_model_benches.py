@@ -355,8 +355,8 @@ def staged(monkeypatch):
     monkeypatch.setattr(blocks, "array_ports", lambda netlist: {})
     monkeypatch.setattr(blocks, "clock_windows", lambda *arguments: {"phi1": 58.9, "phi2": 58.9})
     monkeypatch.setattr(blocks, "run", lambda *arguments: "")
-    monkeypatch.setattr(blocks, "array_capacitances", lambda log, branches: (halves, {k: 5e-13 for k in blocks.OTAS}))
-    monkeypatch.setattr(blocks, "loads", lambda *arguments: (2e-12, {k: 9e-13 for k in blocks.OTAS}))
+    monkeypatch.setattr(blocks, "array_capacitances", lambda log, branches: (halves, {k: {"node": 5e-13, "switched": 1e-13} for k in blocks.OTAS}))
+    monkeypatch.setattr(blocks, "loads", lambda *arguments: (2e-12, {k: {"node": 9e-13, "switched": 3e-14} for k in blocks.OTAS}))
     monkeypatch.setattr(blocks, "ota_dc", lambda *arguments: dc)
     monkeypatch.setattr(blocks, "phase_networks", lambda *arguments: steps)
     monkeypatch.setattr(blocks, "sampled_noise", sampled_noise)
@@ -408,3 +408,11 @@ def test_tone_gains_refuse_a_silent_record():
     setup = {"fs": 8e6, "tones": [(100e3, 0.1, 0.0)]}
     with pytest.raises(BenchError):
         model_agree.tone_gains(np.zeros(80), setup, 0.0)
+
+
+def test_bias_nodesets_name_every_bias_node():
+    bias = {"nodes": {name: 0.1 * index for index, name in enumerate(blocks.BIAS_NODES)}}
+    line = blocks.bias_nodesets("xstep11", bias)
+    assert line.startswith(".nodeset ")
+    assert "v(xstep11.vbn)=0.000000" in line and "v(xstep11.xbias.cm2)=0.600000" in line
+    assert line.count("v(") == len(blocks.BIAS_NODES)
