@@ -39,8 +39,12 @@ commit before the fix, as each entry says.
        which meets the OTA 2 and 3 targets
        and misses the OTA 1 target, so the output budget rests on the offset bench.
      - Offset bench at tt, 25 mismatch samples (row ``offset``, sigma 2.10 mV in the CI run of commit
-       51fba44). The model's offset gains and the run with a known threshold shift are not built yet and stand
-       in the pending list.
+       51fba44). ``model_agree`` prints the charge model's offset gains at every corner: 2.76, 1.35 and 1.39
+       at tt, above the branch table's because the parasitics of the grounded top plates carry the summing
+       node's offset away each period too. Bench ``offset_shift`` runs the whole filter on transistors with
+       +2 and -2 mV in series with OTA 1's inp gate, as a threshold shift of that device, and reads 2.776
+       against the model's 2.762 (row ``offset_gain_ota1``, ratio 1.005 against 0.9 to 1.1). Figures from
+       ``signoff sim`` of both benches at tt on commit f59db0e.
    * - DR-3
      - Virtual grounds and CMFB nodes see only gates and capacitors, so .op floats them and the AC benches
        measure a dead bias point.
@@ -107,7 +111,9 @@ commit before the fix, as each entry says.
        schematic). A reset that followed the edge by 0.3 ns read the passband 4.5 dB low (``response`` at tt
        on commit b351039).
      - ``model/tones.py`` finds the edges, tested in ``tests/test_tones.py``. The response, hd3 and offset
-       benches read their samples that way.
+       benches read their samples that way. ``model_agree`` runs the charge model on the instants of its own
+       transistor record and prints the rms difference of the two records, 1.14 % of the record at tt
+       (``signoff sim`` on commit 373db84), while the gains at 100 and 300 kHz agree within 0.04 dB.
    * - R2-1
      - The stability bench loaded OTA 2 on phi2 only. Its I2 branches are reset on phi1, so in hold it sees
        beta near 1 and only the CMFB and wiring, which is its worst margin.
@@ -205,5 +211,11 @@ commit before the fix, as each entry says.
        (about 2000, from the stability bench) accounts for -0.016 to -0.018 dB, and the slower settling at
        ss_hot for the other -0.06 dB. The wire-load estimates, a zero source impedance and the ADC kick's
        recovery each moved the gain by 0.004 dB or less.
-     - The model must carry finite gain and settling to agree within 0.1 dB; its bench is in the pending
-       list. ``response`` reads outp/outn, tested in ``tests/test_tones.py``.
+     - ``response`` reads outp/outn, tested in ``tests/test_tones.py``. The charge model carries finite
+       gain, settling, slewing, the hold residual after the kick and the extracted capacitances, each from
+       its block bench at the corner. Row ``model_agreement`` holds its gain at 300 kHz within 0.1 dB of a
+       two-tone transistor run at every corner. At tt the transistors read -0.032 dB and the model -0.071 dB
+       (``signoff sim model_agree`` on commit 373db84), so the excess of the first design is gone. The model's
+       own loss is its finite-gain term (about -0.02 dB) and the extracted capacitances (-0.008 dB). The
+       transistors read 0.008 dB above the branch table, which the model does not explain, and it leaves out
+       the array's couplings between plates of different branches.

@@ -217,3 +217,35 @@ Benches
   0.35 um resistor, which makes that false solution consistent. Fix: the benches hold the divider nodes at
   their nominal levels during the operating point. A start from zero supply (the start-up bench) never
   reaches the false state.
+
+Model and sequencer
+-------------------
+
+- **Offset gains of the model below the transistors.** With the branch table's capacitances alone the model
+  gave OTA 1 an offset gain of 2.46, and the whole filter on transistors read 2.78 for a known 2 mV input
+  offset (``offset_shift`` at tt, commit 996a074). Cause: each direct and delayed top plate carries 180 to
+  230 fF of array parasitic plus its switches and wire, which join the summing node on phi2 and are grounded
+  on phi1, so they take the node's error away every period like an empty branch. Fix: the block benches
+  measure these grounded tops apart from the node, and the model counts them as switched capacitance. It now
+  gives 2.76 against 2.78 on transistors (commit f59db0e). The passband does not move, because a virtual
+  ground at its offset carries no signal through them.
+- **A broken OTA crashed the mismatch run.** With the planted cascode slip, one sample of ``model_mc`` stopped
+  in the noise decks' 20 mV common-mode check, and after that check was taken out of the gain run another
+  stopped in a phase network whose operating point put vbn at 259 V (the xhigh_po body term again). Neither
+  gave a figure, so the row read as not measured, which is no catch. Fix: ``model_mc`` runs the block benches
+  without the noise decks, which the gain at 300 kHz does not use, and every phase network takes the bias
+  nodes' levels from the OTA's DC bench as a first guess. All 30 faulty samples then gave a figure, -6.5 to
+  -1.3 dB (sigma 1.26 dB), and the clean run still reads 0.0018 dB (``model_mc``, 30 samples at tt, commits
+  a92b3c9 and 373db84).
+- **Model fault too small to catch.** The plan's candidate for a model fault, a unit typed at 1 x 1 um,
+  raises the capacitor-mismatch gain sigma at 300 kHz only from 0.0018 to about 0.008 dB (the branch table's
+  sensitivities at 300 kHz with the kit's 0.47 %·um figure), far below the 0.08 dB row. The NMOS cascode
+  gates tied to vbn instead of vbnc take the OTA gain from about 1750 to 12 to 60, where it varies with
+  mismatch, and that slip is the planted fault.
+- **Start-up bench slowed by d_cosim.** With the sequencer in the deck through d_cosim, the start-up bench
+  took 557 s at tt against 207 s before (``startup`` at tt, commit eb0d2c8). A single adc_bridge on a
+  constant node, with no sequencer, already gave about three times the time points, so the cost comes from
+  the event-driven instances in the deck and not from the logic's activity. The cause inside ngspice was not
+  found. Fix: the record ends at 23.2 us, with the tone read from 13 us, after ready has risen at 11.26 us.
+  The bench then took 434 s at tt and 426 s at ff_cold on a loaded machine, and read 8.08 us and 8.20 us
+  (commit e059e2b).
