@@ -89,7 +89,7 @@ crossings: build
 # MODEL LONG RECORDS (outside CI)
 # One signoff sim call a corner, each into its own folder, because a call empties its output folder first.
 MODEL_JOBS ?= 2
-RUN_NAME = make $@ on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes'), $$(date -u +%F)
+RUN_NAME = make $@ on $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with local changes'), $$(date -u +%F)
 
 spectra: build
 	-signoff sim benches/datasheet.toml model_spectra --corner tt -j $(MODEL_JOBS) --out build/datasheet/model_spectra_tt
