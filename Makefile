@@ -114,8 +114,13 @@ datasheet: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, because the array's is short and single-threaded.
 signoff: build
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@pids=""; for config in $(CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		(echo "== signoff run $$config"; signoff run $$config) > $$log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; exit $$status
 
 test: check-generated pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending

@@ -60,7 +60,8 @@ def sample_error(model, transistor):
 def main():
     header, netlist, folder = environment()
     branches = read_table(ROOT / "model/branches.csv")
-    parameters, _ = blocks(folder, header, netlist, branches)
+    # The gains need no noise, so the noise decks are left out here as in model_mc.
+    parameters, _ = blocks(folder, header, netlist, branches, noise=False)
 
     # TRANSISTORS
     write_tones(folder / "agree.tones", FS, START_S, COUNT, TONES, delay=OUTPUT_DELAY)

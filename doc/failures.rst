@@ -246,6 +246,8 @@ Model and sequencer
   took 557 s at tt against 207 s before (``startup`` at tt, commit eb0d2c8). A single adc_bridge on a
   constant node, with no sequencer, already gave about three times the time points, so the cost comes from
   the event-driven instances in the deck and not from the logic's activity. The cause inside ngspice was not
-  found. Fix: the record ends at 23.2 us, with the tone read from 13 us, after ready has risen at 11.26 us.
-  The bench then took 434 s at tt and 426 s at ff_cold on a loaded machine, and read 8.08 us and 8.20 us
-  (commit e059e2b).
+  found. Fix: the record ends at 21.7 us, with the tone read from 11.5 us, just after ready has risen at
+  11.26 us. With the record to 23.2 us the bench took 434 s at tt and 426 s at ff_cold on a loaded machine
+  and read 8.08 us and 8.20 us (commit e059e2b). Raising en halfway up the supply ramp, to end the record
+  sooner still, cost more than it saved: 534 s of CPU at ff_cold for a 21.2 us record against 451 s for
+  23.2 us (``startup`` at ff_cold, local change on 5f65b47).

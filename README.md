@@ -20,14 +20,13 @@ cascode bias block fed from a 10 uA bench current, and an array of 5 x 5 um cap_
 
 ## Results
 
-Every figure below comes from transistor-level schematic netlists of the OTAs, CMFBs, switches, clock
-generator and bias, with the capacitor array drawn and extracted (`parasitics = "c"`) and 10 fF estimated
-for each wire from the array's edge to its switches. The behavioural model is not built, so no figure
-comes from it. All figures are from the `signoff run` that `.ci/run` made on a clean clone of commit
-51fba44 on 2026-12-24. It ended SIGNOFF OPEN for the filter and SIGNOFF PASS for the array, and `.ci/run`
-took 1441 s of wall time on 8 cores. The critical path is the response bench at ff_cold, 1288 s. The
-commits after 51fba44 change only documents, the pending list and the settling rows' configuration, after which
-the row `settle_ota1` alone was rerun (`signoff run --only spec --items=settle_ota1`) and stood open as listed.
+Every transistor figure below comes from transistor-level schematic netlists of the OTAs, CMFBs, switches,
+clock generator and bias, with the capacitor array drawn and extracted (`parasitics = "c"`) and 10 fF
+estimated for each wire from the array's edge to its switches. Model figures come from the charge model
+(`model/charge.py`) with its parameters from block benches at the same corner in the same run, and
+sequencer figures from its RTL, its synthesized gates and its routed layout. All figures are from the
+`signoff run` that `.ci/run` made on a clean clone of commit CICOMMIT on 2026-12-24. It ended SIGNOFF OPEN
+for the filter and SIGNOFF PASS for the array, and `.ci/run` took CIWALL s of wall time on 8 cores.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -39,20 +38,32 @@ the row `settle_ota1` alone was rerun (`signoff run --only spec --items=settle_o
 | supply power (mW) | <= 3.2 at tt | 3.05 | | | |
 | in-band noise estimate (uVrms) | <= 120 at tt and ss_hot | 96.5 | 105.9 | | |
 | output offset sigma, 25 samples (mV) | <= 4 at tt | 2.10 | | | |
+| gain sigma at 300 kHz, model, 30 samples (dB) | <= 0.08 at tt | 0.0018 | | | |
+| model minus transistors at 300 kHz (dB) | <= 0.1 | AGREE |
 | phase margin OTA 1, 2, 3 (deg) | >= 60 | 91.2, 77.3, 91.4 | 94.8, 77.0, 95.0 | 99.1, 78.7, 100.9 | 88.8, 77.0, 89.2 |
 | CM phase margin OTA 1, 2, 3 (deg) | >= 45 | 88.1, 80.8, 87.6 | 88.2, 80.6, 88.1 | 88.2, 80.8, 88.9 | 87.7, 81.1, 87.2 |
-| start-up (us) | <= 10 | 7.33 | 7.33 | 7.95 | 7.45 |
-| tone gain after start-up (dB) | +-0.5 | -0.045 | -0.064 | -0.067 | -0.041 |
+| start-up with the sequencer (us) | <= 10 | STARTUP |
+| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
+| sequencer setup and hold slack, slow and fast corners (ns) | >= 0 | 90.74, 0.278 | | | |
+| sequencer route violations | 0 | 0 | | | |
+| tone gain after start-up (dB) | +-0.5 | TONE |
+| OTA 1 offset gain, transistors over model | 0.9 to 1.1 at tt | 1.005 | | | |
 | worst Ron, signal gate / summing-node switch (Ohm) | <= 1500 / 1000 | 551 / 447 | 825 / 709 | 1254 / 483 | 362 / 282 |
 | step residual at 54 ns, OTA 1, 2, 3 (%) | <= 0.05 | 0.159, 0.233, 0.0086 | 0.780, 0.923, 0.129 | 0.418, 0.398, 0.113 | 0.014, 0.031, 0.0005 |
 
-The last three rows and the OTA 2 hold-phase margins (the same figures as OTA 2 above) are the project's own.
+The last four rows and the OTA 2 hold-phase margins (the same figures as OTA 2 above) are the project's own.
 The noise row is an estimate from .noise runs of each OTA in its phase networks with the kT/C of every
-switched branch, and says so, because ngspice has no periodic noise analysis. After start-up the output common modes sit within 5 mV of
-vcm at every corner. The step residual misses its target at every corner but ff_cold, after three recorded
-attempts, while every response row holds. The HD3 stretch goal is missed at ss_cold. The model rows (gain
-sigma at 300 kHz and model agreement) and the sequencer rows have no bench yet. `signoff/pending` lists all
-of these with every other open item.
+switched branch, and says so, because ngspice has no periodic noise analysis. The sequencer's slacks are the
+worst over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The
+start-up bench runs the sequencer's RTL in Icarus through ngspice's d_cosim, with en rising at 1 us once the
+supply is up, and ready rises at 11.26 us at every corner. The step residual misses its target at every
+corner but ff_cold, after three recorded attempts, while every response row holds. The HD3 stretch goal is
+missed at ss_cold. `signoff/pending` lists these open rows with their reasons.
+
+The model's long records (`make spectra`, `make yield`, outside CI) are in `doc/model_runs.rst`. Its
+in-band noise reads 93.8 uVrms at tt and 99.1 uVrms at ss_hot, against the noise bench's 96.5 and 105.9, and
+every one of 2000 capacitor-mismatch samples meets ripple, attenuation and gain. The datasheet is
+`doc/datasheet.rst`.
 
 ### Capacitor array
 
@@ -74,8 +85,10 @@ passed DRC, LVS and extraction in the same CI run.
 |---|---|---|
 | CMFB sense capacitors joined to vcm | `tests/faults/cmfb_sense_on_vcm.patch` | row `pm_cm_ota1`: the common-mode loop is open on phi1 and prints a zero margin |
 | one C2' unit on the other half's top plate | `tests/faults/c2p_unit_on_wrong_top.patch` | LVS of the drawn array |
+| the OTA's NMOS cascode gates on vbn instead of vbnc | `tests/faults/ota_cascode_gate_on_vbn.patch` | row `gain_sigma`: the OTA gain falls to 12 to 60 and varies with mismatch, and the model's gain sigma at 300 kHz reads 1.26 dB |
+| int_clr released on the edge where bias_en rises | `tests/faults/seq_int_clr_early.patch` | row `seq_bench`: 28352 failures |
 
-Both were caught in the CI run of 51fba44.
+All four were caught in the CI run of CICOMMIT.
 
 ### Crossings
 
@@ -106,16 +119,21 @@ makes ff_cold the slowest corner of every transient bench.
 
 | command | what it does |
 |---|---|
-| `make` | regenerates the branch table, the array and integrator netlists, the drawn array and the bench stimuli, then runs the response bench at tt |
+| `make` | regenerates the branch table, the array and integrator netlists, the drawn array, the bench stimuli and the sequencer's netlists, then runs the response bench at tt |
 | `make test` | checks that every generated file equals its generator's output, runs the unit tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending` |
 | `make crossings` | runs the short block benches at the crossings of the specification's ranges (outside CI) and rewrites the crossings table |
+| `make spectra`, `make yield` | the model's long spectra at tt and ss_hot and its capacitor-mismatch yield at tt (outside CI), recorded in `doc/model_runs.rst` |
+| `make datasheet` | the supply power by block, the area estimate, the datasheet's plots and its electrical table, from the run folder of the last `signoff run` (`SIGNOFF_RUN`) |
+| `make seq-test`, `make seq-bench`, `make seq-flow` | the sequencer's testbenches in Icarus, its bench and its OpenROAD flow through `signoff sim` |
 | `make doc/warlet_caps.png` | renders the drawn array |
 
-The project needs these tools on the path: ngspice 45 with the SKY130 kit under `$PDK_ROOT`, GNU make,
-Python 3.11 with numpy, scipy, pytest and the klayout module, and `signoff`, the sign-off command that judges
-every row of the specification. A run of `signoff run` is signed off only when its last line is
-`SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason,
-which is the state of this design. `.ci/run` installs the Python packages and runs `make test`.
+The project needs these tools on the path: ngspice 45 with the SKY130 kit under `$PDK_ROOT` and Icarus's
+ngspice plug-in for d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`,
+GNU make, Python 3.11 with numpy, scipy, pytest, pyyaml and the klayout module (matplotlib for the plots), and
+`signoff`, the sign-off command that judges every row of the specification. A run of `signoff run` is signed
+off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending` with its reason, which is the state of this design. `.ci/run` installs the Python packages,
+installs Icarus and Yosys where they are missing, checks for OpenROAD and its flow, and runs `make test`.
 
 ## Sources
 
@@ -124,12 +142,17 @@ which is the state of this design. `.ci/run` installs the Python packages and ru
 | `model/coefficients.py` | elliptic prototype, ladder fit, rounding search, ideal z-domain response and charge transfers of the branch table |
 | `model/branches.csv` | the branch table (generated by `model/coefficients.py`) |
 | `model/tones.py` | tone extraction on exact bins of a coherent record, read just before smp's falling edge |
+| `model/charge.py`, `model/parameters.py` | the charge model of the three integrators and the reader of its parameter file |
+| `model/spectra.py`, `model/yield_run.py` | the model's long spectra and its capacitor-mismatch yield |
+| `rtl/warlet_seq.sv` | the wake-up sequencer, with its synthesis script and SPICE writer in `rtl/` and its testbenches in `tests/rtl/` |
 | `cells/*.spice` | leaf blocks by hand, and the integrators, core and array netlist generated by `cells/ladder.py` |
 | `layout/caps.py` | draws the capacitor array from the branch table into `build/layout/warlet_caps.gds` |
 | `layout/render.py` | renders the drawn array into `doc/warlet_caps.png` |
-| `benches/` | ngspice decks, their post-processing scripts, the command benches (stability, noise, settling, caps_ratio) and the crossings configuration |
+| `benches/` | ngspice decks, their post-processing scripts, the command benches (stability, noise, settling, caps_ratio, the model's block benches, model_agree, model_mc, offset_shift, seq_bench, seq_flow), the crossings configuration and the configuration of the runs behind the datasheet |
 | `signoff/` | the sign-off configurations of the filter and the array, the locked limits and the pending list |
 | `tests/` | unit tests, and in `tests/faults/` the patches of the planted faults |
 | `doc/design_review.rst` | design-review findings with their fixes and the runs that cover them |
 | `doc/failures.rst` | design failures met on the way, with cause and fix |
 | `doc/crossings.rst` | the block benches at the crossings of the specification's ranges |
+| `doc/datasheet.rst` | the datasheet, with its plots and its generated electrical table |
+| `doc/model_runs.rst` | the model's long records (generated by `benches/model_runs.py`) |
