@@ -105,10 +105,11 @@ yield: build
 # DATASHEET
 # The plots read the run folder of a whole signoff run of signoff/warlet.toml, which `make test` leaves.
 SIGNOFF_RUN ?= build/signoff/warlet
+SIGNOFF_RUN_NAME ?= the signoff run in $(SIGNOFF_RUN) on $$(git rev-parse --short HEAD)
 datasheet: build
 	signoff sim benches/datasheet.toml power_split --corner tt -j 1 --out build/datasheet/power_split_tt
 	$(PYTHON) benches/area_estimate.py
-	$(PYTHON) benches/datasheet_figures.py --run $(SIGNOFF_RUN)
+	$(PYTHON) benches/datasheet_figures.py --run $(SIGNOFF_RUN) --name "$(SIGNOFF_RUN_NAME)"
 
 # TESTS
 pytest:

@@ -100,8 +100,11 @@ commit before the fix, as each entry says.
      - Short benches carry the faults: the circuit fault reruns the stability bench (102 s) and the layout
        fault the array's LVS. The transient decks use the KLU solver and the response record starts at 8 us.
        Each bench's wall time at every corner is recorded in the README.
-     - CI prints its wall time: 1441 s on 8 cores for commit 51fba44, with the response bench at ff_cold
-       (1288 s) as the critical path. A run on two cores was not made for this commit.
+     - CI prints its wall time. With the model, the sequencer and the four faults it took 1924 s on 8 cores
+       for commit 3e97fe1 (1864 s for 023ec5a), over the 30 minutes it aims at: the spec check took 1588 s,
+       ending with the start-up bench (d_cosim, started about 800 s in) and the response bench at ff_cold
+       (1530 s), and the faults check 302 s. The miss stands in the pending list. A run on two cores was not
+       made for these commits.
    * - DR-10
      - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
      - minor

@@ -5,7 +5,10 @@ Warlet is a fully differential third-order elliptic switched-capacitor ladder lo
 narrowband IoT receiver. The ladder is the exact bilinear SC realisation of a doubly terminated LC prototype
 with state variables V1, I2 and V3, built from three PMOS-input folded-cascode OTAs with switched-capacitor
 common-mode feedback, transmission-gate and NMOS switches, a two-phase non-overlapping clock generator, a
-cascode bias block fed from a 10 uA bench current, and an array of 5 x 5 um cap_mim_m3_1 units.
+cascode bias block fed from a 10 uA bench current, and an array of 5 x 5 um cap_mim_m3_1 units. A
+synthesizable wake-up sequencer holds the integrators cleared while the bias settles and says when the output
+is ready, and a charge model of the three integrators, fed from block benches, carries the records that are
+too long for the transistors.
 
 ```
    inp --1k--+                                                             +--> outp --+
@@ -16,6 +19,7 @@ cascode bias block fed from a 10 uA bench current, and an array of 5 x 5 um cap_
    warlet_bias:   ibias, en  -> vbn vbnc vbp vbpc, vcmi (OTA input common mode, about 0.45 V)
    warlet_clkgen: clk, en    -> phi1 phi2, early phi1e phi2e, complements, smp = phi1
    warlet_caps:   every capacitor of the three integrators, one instance per unit
+   warlet_seq:    clk, rst_n, en, clear -> bias_en (the core's en), int_clr (the core's clr), ready
 ```
 
 ## Results
@@ -25,8 +29,8 @@ clock generator and bias, with the capacitor array drawn and extracted (`parasit
 estimated for each wire from the array's edge to its switches. Model figures come from the charge model
 (`model/charge.py`) with its parameters from block benches at the same corner in the same run, and
 sequencer figures from its RTL, its synthesized gates and its routed layout. All figures are from the
-`signoff run` that `.ci/run` made on a clean clone of commit CICOMMIT on 2026-12-24. It ended SIGNOFF OPEN
-for the filter and SIGNOFF PASS for the array, and `.ci/run` took CIWALL s of wall time on 8 cores.
+`signoff run` that `.ci/run` made on a clean clone of commit 3e97fe1 on 2026-12-24. It ended SIGNOFF OPEN
+for the filter and SIGNOFF PASS for the array, and `.ci/run` took 1924 s of wall time on 8 cores, which is over the 30 minutes that CI aims at (see below).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -39,14 +43,14 @@ for the filter and SIGNOFF PASS for the array, and `.ci/run` took CIWALL s of wa
 | in-band noise estimate (uVrms) | <= 120 at tt and ss_hot | 96.5 | 105.9 | | |
 | output offset sigma, 25 samples (mV) | <= 4 at tt | 2.10 | | | |
 | gain sigma at 300 kHz, model, 30 samples (dB) | <= 0.08 at tt | 0.0018 | | | |
-| model minus transistors at 300 kHz (dB) | <= 0.1 | AGREE |
+| model minus transistors at 300 kHz (dB) | <= 0.1 | 0.039 | 0.022 | 0.010 | 0.044 |
 | phase margin OTA 1, 2, 3 (deg) | >= 60 | 91.2, 77.3, 91.4 | 94.8, 77.0, 95.0 | 99.1, 78.7, 100.9 | 88.8, 77.0, 89.2 |
 | CM phase margin OTA 1, 2, 3 (deg) | >= 45 | 88.1, 80.8, 87.6 | 88.2, 80.6, 88.1 | 88.2, 80.8, 88.9 | 87.7, 81.1, 87.2 |
-| start-up with the sequencer (us) | <= 10 | STARTUP |
+| start-up with the sequencer (us) | <= 10 | 8.08 | 8.08 | 8.70 | 8.20 |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | sequencer setup and hold slack, slow and fast corners (ns) | >= 0 | 90.74, 0.278 | | | |
 | sequencer route violations | 0 | 0 | | | |
-| tone gain after start-up (dB) | +-0.5 | TONE |
+| tone gain after start-up (dB) | +-0.5 | -0.042 | -0.059 | -0.067 | -0.034 |
 | OTA 1 offset gain, transistors over model | 0.9 to 1.1 at tt | 1.005 | | | |
 | worst Ron, signal gate / summing-node switch (Ohm) | <= 1500 / 1000 | 551 / 447 | 825 / 709 | 1254 / 483 | 362 / 282 |
 | step residual at 54 ns, OTA 1, 2, 3 (%) | <= 0.05 | 0.159, 0.233, 0.0086 | 0.780, 0.923, 0.129 | 0.418, 0.398, 0.113 | 0.014, 0.031, 0.0005 |
@@ -88,7 +92,7 @@ passed DRC, LVS and extraction in the same CI run.
 | the OTA's NMOS cascode gates on vbn instead of vbnc | `tests/faults/ota_cascode_gate_on_vbn.patch` | row `gain_sigma`: the OTA gain falls to 12 to 60 and varies with mismatch, and the model's gain sigma at 300 kHz reads 1.26 dB |
 | int_clr released on the edge where bias_en rises | `tests/faults/seq_int_clr_early.patch` | row `seq_bench`: 28352 failures |
 
-All four were caught in the CI run of CICOMMIT.
+All four were caught in the CI run of 3e97fe1.
 
 ### Crossings
 
@@ -100,20 +104,26 @@ stands in `signoff/pending`. The full table is in `doc/crossings.rst`.
 
 ### Run time of the benches
 
-Wall time of each bench in the CI run of 51fba44, with eight runs sharing the machine.
+Wall time of each bench in the CI run of 3e97fe1, with eight runs sharing the machine.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| response | 446 s | 464 s | 464 s | 1288 s |
-| hd3 | 328 s | 246 s | 285 s | 704 s |
-| startup | 193 s | 189 s | 205 s | 587 s |
-| settling | 49 s | 47 s | 60 s | 130 s |
-| stability | 44 s | 40 s | 38 s | 107 s |
-| noise | 44 s | 38 s | | |
+| response | 426 s | 358 s | 426 s | 1530 s |
+| hd3 | 243 s | 242 s | 270 s | 762 s |
+| startup | 653 s | 636 s | 672 s | 677 s |
+| model_agree | 207 s | 165 s | 178 s | 613 s |
+| settling | 95 s | 80 s | 78 s | 189 s |
+| stability | 52 s | 46 s | 48 s | 147 s |
+| noise | 50 s | 41 s | | |
 
-The offset bench runs 25 samples at tt, and the planted circuit fault reruns the stability bench at every
-corner (102 s). ngspice needs about 13 Newton iterations a time point at ff_cold against 5.5 at tt, which
-makes ff_cold the slowest corner of every transient bench.
+The offset bench runs 25 samples at tt and model_mc 30 (about 19 s each). The spec check took 1588 s and
+the faults check 302 s, most of it the 30 samples of model_mc under the cascode fault, which signoff runs
+beside the other faults on part of the machine. signoff starts the benches in the order of the locked
+rows, so the start-up bench begins only after the offset and model benches, about 800 s in, and ends with
+the response bench at ff_cold near 1590 s. The start-up bench costs about three times its old time since
+the sequencer runs in it through d_cosim, and ngspice needs about 13 Newton iterations a time point at
+ff_cold against 5.5 at tt. The previous clean-clone run, of 023ec5a with a 1.5 us longer start-up record,
+took 1864 s. The 30-minute aim stands in `signoff/pending`.
 
 ## Use
 
