@@ -336,8 +336,9 @@ switches' bulk leakage.
    * - total
      - 3053
 
-The figures are from ``make datasheet`` on 3e97fe1 (``signoff sim benches/datasheet.toml power_split`` at
-tt), and the total equals the response bench's 3.05 mW. The sequencer is not in the figure, because it runs
+The figures are from ``make datasheet`` on 3e97fe1, with local changes to the README and to the datasheet
+target's run name only (``signoff sim benches/datasheet.toml power_split`` at tt). The total equals the
+response bench's 3.05 mW. The sequencer is not in the figure, because it runs
 in Icarus during the start-up bench and has no transistor run with the core.
 
 Plots
