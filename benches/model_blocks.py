@@ -537,15 +537,20 @@ def sampled_noise(folder, branches, header, netlist, ports, biases):
 
 # PARAMETER FILE
 
+def node_capacitances(stray, node):
+    """summing_f and switched_f of the parameter file, from the array's strays and the load deck's figures."""
+    # The grounded tops alone read their coupling to the node's other tops too, so taking them from the whole
+    # node keeps the phi2 total exact and gives them the whole charge they carry away.
+    return {"summing_f": {str(k): stray[k]["node"] - stray[k]["switched"] + node[k]["node"] for k in OTAS},
+            "switched_f": {str(k): stray[k]["switched"] + node[k]["switched"] for k in OTAS}}
+
+
 def assemble(environment, windows, halves, stray, node, adc_f, dc, steps, noise):
     parameters = {"format": FORMAT, "corner": environment["corner"], "temp_c": environment["temp_c"],
                   "vdd": environment["vdd"], "seed": environment["seed"],
                   "clock": {"period_ns": PERIOD_NS, "settle_ns": windows},
                   "branches": halves,
-                  # The grounded tops alone read their coupling to the node's other tops too, so taking them from
-                  # the whole node keeps the phi2 total exact and gives them the whole charge they carry away.
-                  "summing_f": {str(k): stray[k]["node"] - stray[k]["switched"] + node[k]["node"] for k in OTAS},
-                  "switched_f": {str(k): stray[k]["switched"] + node[k]["switched"] for k in OTAS},
+                  **node_capacitances(stray, node),
                   "adc_f": adc_f,
                   "ota": {}}
     for k in OTAS:

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import charge, parameters  # noqa: E402
 from model.coefficients import read_table  # noqa: E402
 from model.tones import ToneError  # noqa: E402
-from model_blocks import array_capacitances, array_deck, loads  # noqa: E402
+from model_blocks import array_capacitances, array_deck, loads, node_capacitances  # noqa: E402
 from offset_post import sampled_outputs  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run  # noqa: E402
 
@@ -44,8 +44,7 @@ def model_gain(folder, header, netlist, branches):
     _, node = loads(folder, branches, header, netlist)
     chosen = parameters.ideal(branches)
     chosen["branches"] = halves
-    chosen["summing_f"] = {str(k): stray[k]["node"] - stray[k]["switched"] + node[k]["node"] for k in (1, 2, 3)}
-    chosen["switched_f"] = {str(k): stray[k]["switched"] + node[k]["switched"] for k in (1, 2, 3)}
+    chosen.update(node_capacitances(stray, node))
     return charge.offset_gains(chosen, branches)[0]
 
 
