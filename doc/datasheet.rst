@@ -146,7 +146,7 @@ What changed for SKY130
 - **Fully differential signs.** A negative branch, the negative capacitance C_L2 among them, is a positive
   capacitor whose halves cross from the p side of its source to the n side of its summing node. Every
   integrator therefore uses the same switch phasing, and no inverting stage is needed.
-- **Unit capacitor.** The unit is a 5 x 5 um cap_mim_m3_1 (about 53.6 fF as extracted). With C = T/R set to
+- **Unit capacitor.** The unit is a 5 x 5 um cap_mim_m3_1 (about 53.6 fF in the extracted array, from the array deck of ``model_agree`` at tt in the CI run of 3e97fe1). With C = T/R set to
   20 units the kT/C of all switched branches comes to 73 uVrms in band (noise bench at tt, CI run of
   3e97fe1). The kit's mismatch model gives 0.091 % per unit, and the gain at 300 kHz moves by 0.002 dB
   (sigma) under it (``make yield`` on 5f65b47). Integrator 2 runs at three
@@ -154,7 +154,7 @@ What changed for SKY130
 - **Rounded coefficients.** Plain rounding moved the gain at 100 kHz by -0.3 to -0.6 dB. The generator
   searches seeded swing and impedance factors and keeps the rounded set of least error whose gain at 100 kHz
   is within 0.1 dB, whose ripple is 0.13 dB or less, whose attenuation is 41 dB or more from 1.4 MHz up and
-  whose smallest branch has 4 units. The set in use reads -0.049 dB at 100 kHz, 0.105 dB of ripple and
+  whose smallest branch has 4 units. The set in use reads, as ``model/coefficients.py`` computes it, -0.049 dB at 100 kHz, 0.105 dB of ripple and
   41.3 dB of attenuation in the branch table's z-domain response, against 0.100 dB and 42.0 dB before
   rounding.
 - **Swing.** V1 and V2 are scaled to the peak swing of V3, so every OTA output stays within 0.35 V per side
@@ -280,7 +280,7 @@ poly resistor with its spacing, doubled for wells and routing. No floorplan of t
      - Source
    * - capacitor array (866 units and dummies)
      - 76 807 (461.36 x 166.48 um)
-     - drawn, ``signoff run`` of signoff/warlet_caps.toml
+     - drawn, ``signoff run`` of signoff/warlet_caps.toml in the CI run of 3e97fe1
    * - three OTAs
      - 66 200
      - estimate
@@ -298,7 +298,7 @@ poly resistor with its spacing, doubled for wells and routing. No floorplan of t
      - estimate
    * - sequencer (64 cells, 19 flip-flops)
      - 726 of cells, 80 x 80 um die
-     - synthesized and routed by the flow script
+     - synthesized by ``make build`` and routed by ``seq_flow`` in the CI run of 3e97fe1
    * - total
      - about 166 000
      - drawn array plus estimates

@@ -239,9 +239,10 @@ Model and sequencer
   a92b3c9 and 373db84).
 - **Model fault too small to catch.** The plan's candidate for a model fault, a unit typed at 1 x 1 um,
   raises the capacitor-mismatch gain sigma at 300 kHz only from 0.0018 to about 0.008 dB (the branch table's
-  sensitivities at 300 kHz with the kit's 0.47 %·um figure), far below the 0.08 dB row. The NMOS cascode
-  gates tied to vbn instead of vbnc take the OTA gain from about 1750 to 12 to 60, where it varies with
-  mismatch, and that slip is the planted fault.
+  sensitivities at 300 kHz with the kit's 0.47 %·um figure, computed from the branch table), far below the
+  0.08 dB row. The NMOS cascode gates tied to vbn instead of vbnc take the OTA gain from about 1750 to 12 to
+  60, where it varies with mismatch (OTA DC bench in ``model_mc`` at tt on a patched copy of a92b3c9,
+  schematic transistors), and that slip is the planted fault.
 - **Start-up bench slowed by d_cosim.** With the sequencer in the deck through d_cosim, the start-up bench
   took 557 s at tt against 207 s before (``startup`` at tt, commit eb0d2c8). A single adc_bridge on a
   constant node, with no sequencer, already gave about three times the time points, so the cost comes from

@@ -64,9 +64,10 @@ supply is up, and ready rises at 11.26 us at every corner. The step residual mis
 corner but ff_cold, after three recorded attempts, while every response row holds. The HD3 stretch goal is
 missed at ss_cold. `signoff/pending` lists these open rows with their reasons.
 
-The model's long records (`make spectra`, `make yield`, outside CI) are in `doc/model_runs.rst`. Its
-in-band noise reads 93.8 uVrms at tt and 99.1 uVrms at ss_hot, against the noise bench's 96.5 and 105.9, and
-every one of 2000 capacitor-mismatch samples meets ripple, attenuation and gain. The datasheet is
+The model's long records (`make spectra` on d6cc1e3 and `make yield` on 5f65b47, outside CI) are in
+`doc/model_runs.rst`. The model's in-band noise reads 93.8 uVrms at tt and 99.1 uVrms at ss_hot, against the
+noise bench's transistor estimate of 96.5 and 105.9, and every one of 2000 capacitor-mismatch samples of the
+model meets ripple, attenuation and gain. The datasheet is
 `doc/datasheet.rst`.
 
 ### Capacitor array
