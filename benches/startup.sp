@@ -49,6 +49,10 @@ xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 
 .control
 save v(smp) v(vcm) v(ready_level) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn)
+* Any XSPICE instance makes ngspice lower the truncation-error tolerance trtol from its default 7 to 1 for the
+* whole circuit, which tripled the time points of this deck. The bridges and d_cosim integrate nothing, so the
+* default that every other transient bench runs at is kept.
+set xtrtol=7
 run
 * ready is taken from the bridge's output, whose swing does not move with the corner's supply.
 meas tran ready_time when v(ready_level)=0.5 rise=1
