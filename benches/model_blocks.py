@@ -28,8 +28,8 @@ SWITCHED = ("direct", "delayed", "floating")
 GROUNDED = ("direct", "delayed")
 
 # CLOCK
-CLOCK_STOP_NS = 540.0        # two early-phase falls after the first rise, at every corner
-CLOCK_FROM_NS = 260.0        # two periods in
+CLOCK_STOP_NS = 350.0        # two early-phase falls after the first rise, at every corner
+CLOCK_FROM_NS = 135.0        # one period in: the windows read the same as two periods in (tt, 0.0001 ns)
 
 # OTA AT DC
 TARGET_V = 0.8               # differential output sweep, each way
@@ -96,7 +96,8 @@ def read_columns(path, columns):
 # CLOCK WINDOWS
 
 def switch_load():
-    """The switches of the three integrators, on quiet nets, one multiplied instance for each control."""
+    """The switches of the three integrators, on quiet nets, one instance for each switch (an m= on our own
+    subcircuit can be dropped by ngspice, and its copies would share one mismatch draw)."""
     counts = {}
     for k in OTAS:
         path = ROOT / f"cells/warlet_int{k}.spice"
@@ -119,7 +120,7 @@ def switch_load():
             found += 1
         if not found:
             raise BenchError(f"{path.name}: no switches")
-    return [f"xload{index} {key} m={count}" for index, (key, count) in enumerate(counts.items())]
+    return [f"xload{index}_{copy} {key}" for index, (key, count) in enumerate(counts.items()) for copy in range(count)]
 
 
 def clock_deck(header, netlist):

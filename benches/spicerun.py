@@ -64,6 +64,10 @@ def settle(folder, header, netlist, microseconds=4):
                    (f"cmfb_{k}", f"v(xdut.xint{k}.cmfb)"), (f"out_p_{k}", f"v({plus})"), (f"out_n_{k}", f"v({minus})")]
     lines = [preamble("* settling run", header, netlist), f'.include "{ROOT / "benches/harness.inc"}"',
              "vinputp inp_source 0 {vdd/2}", "vinputn inn_source 0 {vdd/2}",
+             # KLU solves the whole filter faster. Only the probed nodes are kept: with every node kept, the
+             # measures below took as long as the transient itself at ff_cold.
+             ".options klu",
+             ".save v(xdut.phi1) v(xdut.phi2) " + " ".join(expression for _, expression in probes),
              f".tran 2.5n {microseconds}u"]
     for phase in (1, 2):
         for name, expression in probes:

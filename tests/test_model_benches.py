@@ -253,7 +253,8 @@ def test_windows_refuse_missing_or_impossible_values(broken):
 
 def test_switch_load_counts_every_switch():
     lines = blocks.switch_load()
-    total = sum(int(line.rsplit("m=", 1)[1]) for line in lines)
+    assert not any(" m=" in line for line in lines)
+    total = len(lines)
     expected = 0
     for k in blocks.OTAS:
         text = (ROOT / f"cells/warlet_int{k}.spice").read_text()
