@@ -60,18 +60,21 @@ Xphi2b_c phi2b_b phi2b vdd vss warlet_clkgen_inv_out
 
 .ends
 
+* The NMOS of the two driver stages have 0.5 um fingers. At ff, -40 C the kit's nfet_01v8 at 0.15 um length
+* with fingers of 0.7 um or wider takes about twice the Newton iterations a time point at every switching edge,
+* and these drivers made each whole-filter transient at ff_cold three times as slow as at tt.
 .subckt warlet_clkgen_inv_small a y vdd vss
 XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum device, light internal load
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 2.4x the nfet for even edges
 .ends
 
 .subckt warlet_clkgen_inv_mid a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; taper step of about 4 toward the output stage
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=3 ad=0.29 as=0.29 pd=3.16 ps=3.16 ; taper step of about 4 toward the output stage; 0.5 um fingers, see the cell note
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; matched to the nfet drive
 .ends
 
 .subckt warlet_clkgen_inv_out a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16 ; sub-ns fall into 0.5 pF of switch gates
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=10 ad=0.725 as=0.87 pd=7.9 ps=9.48 ; sub-ns fall into 0.5 pF of switch gates; 0.5 um fingers, see the cell note
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; sub-ns rise into 0.5 pF of switch gates
 .ends
 
