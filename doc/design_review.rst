@@ -151,7 +151,7 @@ commit before the fix, as each entry says.
      - Integrator 2 at three times the base capacitance gives 75 uVrms for 40 more units.
      - ``noise`` at tt and ss_hot.
    * - P-3
-     - A PMOS input pair at 0.45 V needs |Vth| well under 0.8 V, and the standard pfet_01v8 reads about 1 V.
+     - A PMOS input pair at 0.45 V needs \|Vth\| well under 0.8 V, and the standard pfet_01v8 reads about 1 V.
      - moderate
      - The input pair, the PMOS cascodes and the PMOS halves of the switches are pfet_01v8_lvt. The current
        sources stay standard-Vt for their matching.

@@ -35,7 +35,7 @@ Switches and amplifiers
 - **Standard PMOS in the transmission gate.** With pfet_01v8 beside the lvt NMOS the gate reads 19 kOhm
   (6/12 um) and 5.8 kOhm (20/40 um) at ss, -40 C, 1.7 V near mid-supply, against 1.5 kOhm. Fix:
   pfet_01v8_lvt at 14/0.35 um, 1.25 kOhm there.
-- **PMOS input pair at 0.45 V.** pfet_01v8 has |Vth| near 1 V, so it cannot take an input common mode of
+- **PMOS input pair at 0.45 V.** pfet_01v8 has \|Vth\| near 1 V, so it cannot take an input common mode of
   0.45 V. Fix: pfet_01v8_lvt for the pair and the PMOS cascodes.
 - **OTA offset, attempt 1.** The first cut reached 1.26 mV input offset sigma (20 tt_mm seeds), the second
   1.06 mV, against the 0.8 mV target for OTA 1. Cause: the input pair (0.86 mV) dominates, and twice its
@@ -87,7 +87,9 @@ Switches and amplifiers
   the inverter delay chain that sets the lead spreads by a factor of 1.9 over the crossings against the
   plan's window of 2, and any change of the edges at ff moves the shortest lead under 1 ns. A delay with less
   spread, for example a stage starved by a copy of the bench current, would serve both the gap and the lead.
-  The clock generator is unchanged and the miss stands in the pending list.
+  The gap delay is unchanged and the miss stands in the pending list. After the drivers' NMOS went to 0.5 um
+  fingers (see CI wall time below) the gaps read 1.60 and 1.62 ns and the leads 1.06 to 1.95 ns
+  (``make crossings`` on 673ee0a).
 
 Capacitor array
 ---------------
@@ -252,3 +254,48 @@ Model and sequencer
   and read 8.08 us and 8.20 us (commit e059e2b). Raising en halfway up the supply ramp, to end the record
   sooner still, cost more than it saved: 534 s of CPU at ff_cold for a 21.2 us record against 451 s for
   23.2 us (``startup`` at ff_cold, local change on 5f65b47).
+  Cause, found later: with any XSPICE instance in a circuit ngspice lowers the truncation-error tolerance
+  trtol from its default 7 to 1 for the whole circuit and prints "Reducing trtol to 1 for xspice 'A'
+  devices". A 6 us slice of the start-up deck at tt had 21 346 time points with only a digital pull-up and
+  inverter added, 21 331 with the sequencer and 7 060 with the sequencer's outputs as voltage sources
+  (decks copied from the CI run of 3e97fe1). Fix: the deck sets ``xtrtol=7``, the default that every other
+  transient bench runs at; the bridges and d_cosim integrate nothing. The bench then took 238 s at tt and
+  184 s at ff_cold against 653 s and 677 s in that CI run, and read 8.075 us and 8.20 us against 8.076 us
+  and 8.20 us, ready at 11.261 us, and a tone gain of -0.045 dB and -0.033 dB against -0.042 dB and
+  -0.034 dB (``startup`` at tt on 1f2be46 with the change; at ff_cold on b44c655 with the change below).
+
+CI wall time
+------------
+
+.ci/run aims at 30 minutes of wall time on 8 cores.
+
+- **Attempt 1.** The first full CI runs with the model, the sequencer and the four faults took 1864 s (clean
+  clone of 023ec5a) and 1924 s (3e97fe1). Changes then: the multitone record starts at 8 us instead of 12 us,
+  the whole-filter decks use KLU, the start-up record ends at 21.7 us, model_agree runs its block benches
+  without the noise decks, and the two configurations run side by side. The spec check ended with the
+  response bench at ff_cold (1530 s) and the start-up bench (about 650 s a corner, started about 800 s in),
+  and the faults check added 302 s.
+- **Attempt 2, slow Newton at ff_cold.** Cause: at ff, -40 C the kit's nfet_01v8 at 0.15 um length with
+  fingers of 0.7 um or wider needs about twice the Newton iterations a time point at a switching edge. A 6 us
+  slice of the response deck at ff_cold took 119 367 iterations over 11 687 time points (10.2 a point)
+  against 4.4 at tt and 4.5 at ff, 27 C, and 164 s alone against 53 s at tt. The clock generator alone with
+  0.5 pF loads took 6.5 iterations a point at ff_cold against 4.1 at tt; a three-inverter chain with a
+  0.84 um nfet took 6.4 against 3.5 at ff, 27 C, and 3.4 with 0.5 um or with two 0.5 um fingers; the
+  nfet_01v8_lvt at 2.5 um took 8.2 against 3.4 at tt and 3.1 at ss, -40 C. Tolerances (abstol, vntol, gmin,
+  itl4) did not change the count; Gear integration and other trapezoidal damping (xmu) did not help. In the
+  whole slice, narrow fingers in the clock generator's two driver stages alone cut it to 45 446 iterations
+  over 8 295 points, while the same change in the switches or in the bench's ADC logic changed nothing
+  (decks copied from the CI run of 3e97fe1). Fix: those NMOS now have 0.5 um fingers (same total width).
+  The clock timing moved by at most 0.07 ns at the eight crossings (``signoff sim benches/crossings.toml
+  clkgen`` on b44c655 with and without the change), and the response bench at ff_cold took 474 s against
+  1530 s in the CI run of 3e97fe1, reading a gain of -0.0334 dB (-0.0405 dB before), a ripple of 0.103 dB
+  (0.107 dB) and attenuations of 46.50 and 41.28 dB (46.50 and 41.29 dB). At tt it read -0.0455 dB
+  (-0.0436 dB) and 0.101 dB (0.104 dB). Runs on b44c655 with the change, committed as 673ee0a.
+- **Attempt 2, other costs.** The settling run that the stability, noise and settling benches start from kept
+  every node, and its 30 measures then took as long as its transient: its deck at ff_cold ran 241 s, of
+  which 129 s was the transient. It now keeps only the probed nodes and uses KLU; at tt the deck fell from
+  48 to 35 s with the same 30 values, and the stability bench at ff_cold took 94 s against 147 s in the CI
+  run of 3e97fe1, with the same margins. The start-up bench's trtol is described under the d_cosim entry
+  above. The clock-window deck of the model repeats each switch of its load instead of one instance with
+  m=, which ngspice may drop and whose copies share one mismatch draw; that tripled its time, so it now reads
+  the windows one period in instead of two, which at tt gave the same windows to 0.0001 ns.

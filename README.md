@@ -98,9 +98,9 @@ All four were caught in the CI run of 3e97fe1.
 ### Crossings
 
 The short block benches also ran at the crossings of the specification's ranges that the locked corners
-leave out (`make crossings` on f1d0c8c, outside CI). Every block works at every crossing. Beyond the step
+leave out (`make crossings` on 673ee0a, outside CI). Every block works at every crossing. Beyond the step
 residual, which misses there as at the locked corners, one target is missed: the clock generator's
-non-overlap reads 1.53 and 1.65 ns at ff, -40 C, 1.9 V with high passives, against the plan's 2 ns. It
+non-overlap reads 1.60 and 1.62 ns at ff, -40 C, 1.9 V with high passives, against the plan's 2 ns. It
 stands in `signoff/pending`. The full table is in `doc/crossings.rst`.
 
 ### Run time of the benches
