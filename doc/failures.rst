@@ -142,6 +142,14 @@ Benches
   (``startup`` at ff_cold, commit cbe2c1d, and at the crossing ff_high_passives). Fix: the start-up deck
   gives every node a 1 TOhm shunt, as the harness of the other whole-filter benches does. A 0.3 us copy of
   the deck at ff_cold then ran without the error.
+- **Start-up bench on a false operating point at tt.** After the clock generator's drivers went to 0.5 um
+  fingers, the zero-supply operating point of the start-up deck at tt put the vcmi divider's node cm1 at
+  -1.4e9 V and vcmi at 26 V, the false solution that the xhigh_po body term makes consistent (see the offset
+  sample below). The OTA input pairs stayed off, the output common modes stayed near 0.08 V and the row read
+  21.7 us and a tone gain of -121 dB (CI run of f38f26e); the other three corners started as before. Fix: the
+  start-up deck holds the divider nodes at their zero-supply level, 0 V, during the operating point. The
+  bench then read 8.075 us and -0.043 dB at tt and 8.077 us and -0.061 dB at ss_hot (``startup`` at tt and
+  ss_hot, f38f26e with the change).
 - **Unit sinks doubled the simulation time.** With each OTA's folding sinks drawn as 52 unit instances, a 3 us
   slice of the response deck at ff_cold took 180 s of analysis, against 98 s with one multi-finger device a
   part and 116 s for the design before the CMFB repair (the same slice with Newton statistics, extracted
@@ -218,7 +226,7 @@ Benches
   of the kit's xhigh_po resistor, 1.12 - 0.12 sqrt(1 + (k V)^2), turns negative above about 50 V across a
   0.35 um resistor, which makes that false solution consistent. Fix: the benches hold the divider nodes at
   their nominal levels during the operating point. A start from zero supply (the start-up bench) never
-  reaches the false state.
+  reaches the false state (but see the start-up entry above).
 
 Model and sequencer
 -------------------
