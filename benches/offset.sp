@@ -10,8 +10,8 @@ Warlet offset: input shorted to vcm through the source resistors
 vinputp inp_source 0 {vdd/2}
 vinputn inn_source 0 {vdd/2}
 
-* 6 us to settle, then 32 sampled outputs
-.tran 2.5n 10.1u
+* 6 us to settle, then 16 sampled outputs
+.tran 2.5n 8.1u
 
 .control
 save v(smp) v(outp) v(outn)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Mean of 32 sampled differential outputs with the input shorted, in mV."""
+"""Mean of 16 sampled differential outputs with the input shorted, in mV."""
 
 import os
 import sys
@@ -10,7 +10,9 @@ from model.tones import OUTPUT_DELAY, ToneError, falling_edges, read_wrdata, sam
 
 FS = 8e6
 START_S = 6e-6
-COUNT = 32
+# Two microseconds of samples. Over the 25 samples of the CI run of 8baa325, 16 read each sample's mean within
+# 0.01 mV of 32 and the sigma within 0.001 mV, while a start before 6 us moved single samples by 0.07 mV or more.
+COUNT = 16
 
 
 def sampled_outputs(path):

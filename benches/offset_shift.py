@@ -30,7 +30,7 @@ def deck(header, netlist, integrator):
     lines += [f'.include "{ROOT / name}"' for name in ("cells/warlet_core.spice", "cells/warlet_int2.spice", "cells/warlet_int3.spice")]
     lines += [f'.include "{integrator}"', f'.include "{ROOT / "benches/harness.inc"}"', ".options klu",
               "vinputp inp_source 0 {vdd/2}", "vinputn inn_source 0 {vdd/2}",
-              ".tran 2.5n 10.1u",
+              ".tran 2.5n 8.1u",  # the record of offset_post, 6 to 8 us
               ".control", "save v(smp) v(outp) v(outn)", "run", "let vout = v(outp) - v(outn)",
               "wrdata offset.dat v(smp) vout", ".endc"]
     return "\n".join(lines) + "\n"

@@ -306,4 +306,8 @@ CI wall time
   run of 3e97fe1, with the same margins. The start-up bench's trtol is described under the d_cosim entry
   above. The clock-window deck of the model repeats each switch of its load instead of one instance with
   m=, which ngspice may drop and whose copies share one mismatch draw; that tripled its time, so it now reads
-  the windows one period in instead of two, which at tt gave the same windows to 0.0001 ns.
+  the windows one period in instead of two, which at tt gave the same windows to 0.0001 ns. The offset
+  bench, the largest cost once the start-up bench was cut, reads 16 samples from 6 us instead of 32 and its
+  run ends at 8.1 us instead of 10.1 us: read from the 25 samples of the CI run of 8baa325, each sample's mean
+  moved by at most 0.01 mV and the sigma by under 0.001 mV, and the offset_shift bench, which reads the same
+  record, gave a ratio of 1.0041 against 1.0049 (``offset_shift`` at tt on 8baa325 with the change).
