@@ -280,7 +280,7 @@ poly resistor with its spacing, doubled for wells and routing. No floorplan of t
      - Source
    * - capacitor array (866 units and dummies)
      - 76 807 (461.36 x 166.48 um)
-     - drawn, ``signoff run`` of signoff/warlet_caps.toml in the CI run of 3e97fe1
+     - drawn, ``signoff run`` of signoff/warlet_caps.toml in the CI run of f676f00
    * - three OTAs
      - 66 200
      - estimate
@@ -294,11 +294,11 @@ poly resistor with its spacing, doubled for wells and routing. No floorplan of t
      - 2 117
      - estimate
    * - clock generator
-     - 156
+     - 179
      - estimate
    * - sequencer (64 cells, 19 flip-flops)
      - 726 of cells, 80 x 80 um die
-     - synthesized by ``make build`` and routed by ``seq_flow`` in the CI run of 3e97fe1
+     - synthesized by ``make build`` and routed by ``seq_flow`` in the CI run of f676f00
    * - total
      - about 166 000
      - drawn array plus estimates
@@ -330,14 +330,14 @@ switches' bulk leakage.
    * - clock generator
      - 35
    * - core
-     - 3023
+     - 3024
    * - bench ADC load and its drivers
      - 30
    * - total
-     - 3053
+     - 3054
 
-The figures are from ``make datasheet`` on 3e97fe1, with local changes to the README and to the datasheet
-target's run name only (``signoff sim benches/datasheet.toml power_split`` at tt). The total equals the
+The figures are from ``make datasheet`` on f676f00 (``signoff sim benches/datasheet.toml power_split`` at
+tt). The total equals the
 response bench's 3.05 mW. The sequencer is not in the figure, because it runs
 in Icarus during the start-up bench and has no transistor run with the core.
 

@@ -97,14 +97,15 @@ commit before the fix, as each entry says.
    * - DR-9
      - The sign-off budget exceeds an hour on two cores.
      - moderate
-     - Short benches carry the faults: the circuit fault reruns the stability bench (102 s) and the layout
-       fault the array's LVS. The transient decks use the KLU solver and the response record starts at 8 us.
+     - Short benches carry the faults: the circuit fault reruns the stability bench and the layout fault the
+       array's LVS. The transient decks use the KLU solver and the response record starts at 8 us. The
+       start-up deck keeps ngspice's default truncation tolerance, which its XSPICE instances had lowered, the
+       clock generator's drivers use NMOS fingers that the kit's models solve at ff, -40 C without extra
+       Newton iterations, and the settling run keeps only its probed nodes (design failures, CI wall time).
        Each bench's wall time at every corner is recorded in the README.
-     - CI prints its wall time. With the model, the sequencer and the four faults it took 1924 s on 8 cores
-       for commit 3e97fe1 (1864 s for 023ec5a), over the 30 minutes it aims at: the spec check took 1588 s,
-       ending with the start-up bench (d_cosim, started about 800 s in) and the response bench at ff_cold
-       (1530 s), and the faults check 302 s. The miss stands in the pending list. A run on two cores was not
-       made for these commits.
+     - CI prints its wall time: 1503 s on 8 cores on a clean clone of f676f00, with the spec check at 1109 s
+       and the faults check at 356 s (1924 s for 3e97fe1 before these changes, 1686 s for 8baa325 with
+       longer offset runs). A run on two cores was not made for these commits.
    * - DR-10
      - The output is valid only at smp's falling edge, because the ADC's 2 pF kicks V3 by about 0.2 V.
      - minor

@@ -311,3 +311,7 @@ CI wall time
   run ends at 8.1 us instead of 10.1 us: read from the 25 samples of the CI run of 8baa325, each sample's mean
   moved by at most 0.01 mV and the sigma by under 0.001 mV, and the offset_shift bench, which reads the same
   record, gave a ratio of 1.0041 against 1.0049 (``offset_shift`` at tt on 8baa325 with the change).
+- **Result.** .ci/run on a clean clone of f676f00 took 1503 s (spec check 1109 s, faults check 356 s), within
+  the 30 minutes. The clean clone of 8baa325, before the shorter offset runs, took 1686 s; on the same decks
+  its other benches took 16 % longer than in the run of f676f00, which is how much the machine varied
+  between the two runs.

@@ -29,29 +29,30 @@ clock generator and bias, with the capacitor array drawn and extracted (`parasit
 estimated for each wire from the array's edge to its switches. Model figures come from the charge model
 (`model/charge.py`) with its parameters from block benches at the same corner in the same run, and
 sequencer figures from its RTL, its synthesized gates and its routed layout. All figures are from the
-`signoff run` that `.ci/run` made on a clean clone of commit 3e97fe1 on 2026-12-24. It ended SIGNOFF OPEN
-for the filter and SIGNOFF PASS for the array, and `.ci/run` took 1924 s of wall time on 8 cores, which is over the 30 minutes that CI aims at (see below).
+`signoff run` that `.ci/run` made on a clean clone of commit f676f00 on 2026-12-24. It ended SIGNOFF OPEN
+for the filter and SIGNOFF PASS for the array, and `.ci/run` took 1503 s of wall time on 8 cores, within the
+30 minutes that CI aims at (see below).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 100 kHz (dB) | +-0.3 at tt, +-0.5 | -0.044 | -0.065 | -0.071 | -0.040 |
-| ripple, 20 to 400 kHz (dB), extracted array | <= 0.3 | 0.104 | 0.110 | 0.116 | 0.107 |
-| attenuation at 1.4 MHz (dB) | >= 32 (38 stretch) | 46.6 | 47.0 | 46.7 | 46.5 |
+| gain at 100 kHz (dB) | +-0.3 at tt, +-0.5 | -0.046 | -0.058 | -0.061 | -0.033 |
+| ripple, 20 to 400 kHz (dB), extracted array | <= 0.3 | 0.101 | 0.106 | 0.118 | 0.103 |
+| attenuation at 1.4 MHz (dB) | >= 32 (38 stretch) | 46.6 | 46.9 | 46.7 | 46.5 |
 | attenuation at 2.5 MHz (dB) | >= 32 (38 stretch) | 41.1 | 40.8 | 41.0 | 41.3 |
-| HD3, 100 kHz, 1 Vpp (dBc) | <= -60 (-70 stretch) | -87.0 | -83.0 | -68.7 | -78.3 |
+| HD3, 100 kHz, 1 Vpp (dBc) | <= -60 (-70 stretch) | -91.5 | -90.6 | -68.3 | -79.9 |
 | supply power (mW) | <= 3.2 at tt | 3.05 | | | |
 | in-band noise estimate (uVrms) | <= 120 at tt and ss_hot | 96.5 | 105.9 | | |
 | output offset sigma, 25 samples (mV) | <= 4 at tt | 2.10 | | | |
 | gain sigma at 300 kHz, model, 30 samples (dB) | <= 0.08 at tt | 0.0018 | | | |
-| model minus transistors at 300 kHz (dB) | <= 0.1 | 0.039 | 0.022 | 0.010 | 0.044 |
-| phase margin OTA 1, 2, 3 (deg) | >= 60 | 91.2, 77.3, 91.4 | 94.8, 77.0, 95.0 | 99.1, 78.7, 100.9 | 88.8, 77.0, 89.2 |
-| CM phase margin OTA 1, 2, 3 (deg) | >= 45 | 88.1, 80.8, 87.6 | 88.2, 80.6, 88.1 | 88.2, 80.8, 88.9 | 87.7, 81.1, 87.2 |
-| start-up with the sequencer (us) | <= 10 | 8.08 | 8.08 | 8.70 | 8.20 |
+| model minus transistors at 300 kHz (dB) | <= 0.1 | 0.041 | 0.026 | 0.010 | 0.052 |
+| phase margin OTA 1, 2, 3 (deg) | >= 60 | 91.2, 77.2, 91.4 | 94.8, 77.0, 95.0 | 99.1, 78.7, 100.9 | 88.8, 77.0, 89.2 |
+| CM phase margin OTA 1, 2, 3 (deg) | >= 45 | 88.1, 80.8, 87.6 | 88.2, 80.5, 88.1 | 88.2, 80.8, 88.9 | 87.7, 81.1, 87.2 |
+| start-up with the sequencer (us) | <= 10 | 8.07 | 8.08 | 8.70 | 8.20 |
 | sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | sequencer setup and hold slack, slow and fast corners (ns) | >= 0 | 90.74, 0.278 | | | |
 | sequencer route violations | 0 | 0 | | | |
-| tone gain after start-up (dB) | +-0.5 | -0.042 | -0.059 | -0.067 | -0.034 |
-| OTA 1 offset gain, transistors over model | 0.9 to 1.1 at tt | 1.005 | | | |
+| tone gain after start-up (dB) | +-0.5 | -0.043 | -0.061 | -0.069 | -0.033 |
+| OTA 1 offset gain, transistors over model | 0.9 to 1.1 at tt | 1.004 | | | |
 | worst Ron, signal gate / summing-node switch (Ohm) | <= 1500 / 1000 | 551 / 447 | 825 / 709 | 1254 / 483 | 362 / 282 |
 | step residual at 54 ns, OTA 1, 2, 3 (%) | <= 0.05 | 0.159, 0.233, 0.0086 | 0.780, 0.923, 0.129 | 0.418, 0.398, 0.113 | 0.014, 0.031, 0.0005 |
 
@@ -93,7 +94,7 @@ passed DRC, LVS and extraction in the same CI run.
 | the OTA's NMOS cascode gates on vbn instead of vbnc | `tests/faults/ota_cascode_gate_on_vbn.patch` | row `gain_sigma`: the OTA gain falls to 12 to 60 and varies with mismatch, and the model's gain sigma at 300 kHz reads 1.26 dB |
 | int_clr released on the edge where bias_en rises | `tests/faults/seq_int_clr_early.patch` | row `seq_bench`: 28352 failures |
 
-All four were caught in the CI run of 3e97fe1.
+All four were caught in the CI run of f676f00.
 
 ### Crossings
 
@@ -105,26 +106,28 @@ stands in `signoff/pending`. The full table is in `doc/crossings.rst`.
 
 ### Run time of the benches
 
-Wall time of each bench in the CI run of 3e97fe1, with eight runs sharing the machine.
+Wall time of each bench in the CI run of f676f00, with eight runs sharing the machine.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| response | 426 s | 358 s | 426 s | 1530 s |
-| hd3 | 243 s | 242 s | 270 s | 762 s |
-| startup | 653 s | 636 s | 672 s | 677 s |
-| model_agree | 207 s | 165 s | 178 s | 613 s |
-| settling | 95 s | 80 s | 78 s | 189 s |
-| stability | 52 s | 46 s | 48 s | 147 s |
-| noise | 50 s | 41 s | | |
+| response | 540 s | 468 s | 507 s | 724 s |
+| hd3 | 337 s | 281 s | 248 s | 351 s |
+| startup | 198 s | 179 s | 201 s | 262 s |
+| model_agree | 159 s | 171 s | 167 s | 273 s |
+| settling | 55 s | 44 s | 46 s | 79 s |
+| stability | 44 s | 49 s | 38 s | 70 s |
+| noise | 49 s | 40 s | | |
 
-The offset bench runs 25 samples at tt and model_mc 30 (about 19 s each). The spec check took 1588 s and
-the faults check 302 s, most of it the 30 samples of model_mc under the cascode fault, which signoff runs
-beside the other faults on part of the machine. signoff starts the benches in the order of the locked
-rows, so the start-up bench begins only after the offset and model benches, about 800 s in, and ends with
-the response bench at ff_cold near 1590 s. The start-up bench costs about three times its old time since
-the sequencer runs in it through d_cosim, and ngspice needs about 13 Newton iterations a time point at
-ff_cold against 5.5 at tt. The previous clean-clone run, of 023ec5a with a 1.5 us longer start-up record,
-took 1864 s. The 30-minute aim stands in `signoff/pending`.
+The offset bench runs 25 samples at tt (about 73 s each) and model_mc 30 (about 23 s each). The spec check
+took 1109 s, about the sum of all bench runs (8360 s) over eight cores, and the faults check 356 s, most of
+it the 30 samples of model_mc under the cascode fault, which signoff runs on two cores. Three causes of the
+earlier 1924 s (CI run of 3e97fe1) were found and removed, each recorded under CI wall time in
+`doc/failures.rst`: any XSPICE instance made ngspice lower its truncation tolerance from 7 to 1 in the
+start-up deck; the kit's 0.15 um NMOS with fingers of 0.7 um or more needed about twice the Newton iterations
+at ff, -40 C, which the clock generator's drivers now avoid with 0.5 um fingers; and the settling run that
+three benches start from kept every node. The CI run of 8baa325, whose offset runs were 2 us longer, took
+1686 s: its offset runs took 2809 s against 1818 s here, and its other bench runs 7557 s against 6541 s for
+the same decks, which is how much this machine varied between the two runs.
 
 ## Use
 
