@@ -10,7 +10,7 @@ Warlet offset: input shorted to vcm through the source resistors
 vinputp inp_source 0 {vdd/2}
 vinputn inn_source 0 {vdd/2}
 
-* 6 us to settle, then 16 sampled outputs
+* 6 us to settle, then 16 sampled outputs (START_S and COUNT of offset_post.py)
 .tran 2.5n 8.1u
 
 .control

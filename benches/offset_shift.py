@@ -11,10 +11,12 @@ from model import charge, parameters  # noqa: E402
 from model.coefficients import read_table  # noqa: E402
 from model.tones import ToneError  # noqa: E402
 from model_blocks import array_capacitances, array_deck, loads, node_capacitances  # noqa: E402
-from offset_post import sampled_outputs  # noqa: E402
+from offset_post import COUNT, FS, START_S, sampled_outputs  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run  # noqa: E402
 
 SHIFT_V = 2e-3
+# The run ends 0.1 us after the record that offset_post reads, as the offset bench's deck does.
+STOP_US = (START_S + COUNT / FS) * 1e6 + 0.1
 OTA_LINE = "xota vdd vss sn sp outp outn cmfb vbn vbnc vbp vbpc warlet_ota"
 
 
@@ -30,7 +32,7 @@ def deck(header, netlist, integrator):
     lines += [f'.include "{ROOT / name}"' for name in ("cells/warlet_core.spice", "cells/warlet_int2.spice", "cells/warlet_int3.spice")]
     lines += [f'.include "{integrator}"', f'.include "{ROOT / "benches/harness.inc"}"', ".options klu",
               "vinputp inp_source 0 {vdd/2}", "vinputn inn_source 0 {vdd/2}",
-              ".tran 2.5n 8.1u",  # the record of offset_post, 6 to 8 us
+              f".tran 2.5n {STOP_US:.4g}u",
               ".control", "save v(smp) v(outp) v(outn)", "run", "let vout = v(outp) - v(outn)",
               "wrdata offset.dat v(smp) vout", ".endc"]
     return "\n".join(lines) + "\n"

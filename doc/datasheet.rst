@@ -337,7 +337,7 @@ switches' bulk leakage.
      - 3054
 
 The figures are from ``make datasheet`` on f676f00 (``signoff sim benches/datasheet.toml power_split`` at
-tt). The total equals the
+tt, schematic transistors with the extracted array). The total equals the
 response bench's 3.05 mW. The sequencer is not in the figure, because it runs
 in Icarus during the start-up bench and has no transistor run with the core.
 

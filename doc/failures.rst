@@ -149,7 +149,7 @@ Benches
   21.7 us and a tone gain of -121 dB (CI run of f38f26e); the other three corners started as before. Fix: the
   start-up deck holds the divider nodes at their zero-supply level, 0 V, during the operating point. The
   bench then read 8.075 us and -0.043 dB at tt and 8.077 us and -0.061 dB at ss_hot (``startup`` at tt and
-  ss_hot, f38f26e with the change).
+  ss_hot, f38f26e with the change; schematic transistors, extracted array).
 - **Unit sinks doubled the simulation time.** With each OTA's folding sinks drawn as 52 unit instances, a 3 us
   slice of the response deck at ff_cold took 180 s of analysis, against 98 s with one multi-finger device a
   part and 116 s for the design before the CMFB repair (the same slice with Newton statistics, extracted
@@ -270,12 +270,14 @@ Model and sequencer
   transient bench runs at; the bridges and d_cosim integrate nothing. The bench then took 238 s at tt and
   184 s at ff_cold against 653 s and 677 s in that CI run, and read 8.075 us and 8.20 us against 8.076 us
   and 8.20 us, ready at 11.261 us, and a tone gain of -0.045 dB and -0.033 dB against -0.042 dB and
-  -0.034 dB (``startup`` at tt on 1f2be46 with the change; at ff_cold on b44c655 with the change below).
+  -0.034 dB (``startup`` at tt on 1f2be46 with the change; at ff_cold on b44c655 with the change below;
+  schematic transistors, extracted array).
 
 CI wall time
 ------------
 
-.ci/run aims at 30 minutes of wall time on 8 cores.
+.ci/run aims at 30 minutes of wall time on 8 cores. The filter figures in this section come from schematic
+transistors with the extracted array, and the clock timing from the clock generator's schematic alone.
 
 - **Attempt 1.** The first full CI runs with the model, the sequencer and the four faults took 1864 s (clean
   clone of 023ec5a) and 1924 s (3e97fe1). Changes then: the multitone record starts at 8 us instead of 12 us,
