@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
+from array_loads import loads  # noqa: E402
 from networks import CM_LIMIT_V, HALVES, OPTIONS, array_ports, direct_op, network, nodesets  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
@@ -136,6 +137,15 @@ def main():
         worst[k] = max(residual, worst.get(k, 0.0))
     for k in sorted(worst):
         print(f"settle_ota{k}_pct = {worst[k]:.4g}")
+
+    # EXTRACTED LOADS
+    wires = loads(netlist.read_text(), branches)
+    if wires is None:
+        print("note: the array in this netlist carries no wiring capacitance, so no extracted loads are printed", file=sys.stderr)
+    else:
+        for k in sorted(worst):
+            for role in ("sum", "out"):
+                print(f"wire_{role}_ota{k}_ff = {max(wires[(k, role, half)] for half in HALVES) * 1e15:.4g}")
     return 0
 
 
