@@ -49,23 +49,20 @@ rsourcen inn_source inn 1k
 xdut vdd 0 ibias vcm clk bias_en clr inp inn outp outn smp warlet_core
 xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 
-.tran 2.5n 21.7u
+.tran 2.5n 23.1u
 
 .control
-save v(smp) v(vcm) v(ready_level) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn)
+save v(smp) v(vcm) v(ready_level) v(int_clr_level) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn)
 * Any XSPICE instance makes ngspice lower the truncation-error tolerance trtol from its default 7 to 1 for the
 * whole circuit, which tripled the time points of this deck. The bridges and d_cosim integrate nothing, so the
 * default that every other transient bench runs at is kept.
 set xtrtol=7
 run
-* ready is taken from the bridge's output, whose swing does not move with the corner's supply.
-meas tran ready_time when v(ready_level)=0.5 rise=1
-let ready_us = ready_time * 1e6
-print ready_us
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
 let cm2 = (v(xdut.v2p) + v(xdut.v2n))/2
 let cm3 = (v(outp) + v(outn))/2
 let vout = v(outp) - v(outn)
-wrdata startup.dat v(smp) cm1 cm2 cm3 vout v(vcm)
+* ready is taken from the bridge's output, whose swing does not move with the corner's supply.
+wrdata startup.dat v(smp) cm1 cm2 cm3 vout v(vcm) v(ready_level) v(int_clr_level)
 .endc
 .end

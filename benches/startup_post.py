@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up time of the OTA output common modes, and the tone's gain once they have settled."""
+"""Start-up time of the OTA output common modes and of ready, and the tone's gain once they have settled."""
 
 import math
 import os
@@ -13,10 +13,17 @@ from model.tones import OUTPUT_DELAY, ToneError, falling_edges, measure_tone, re
 
 FS = 8e6
 BAND_V = 0.020
+LEVEL = 0.5  # threshold of the bridge's 0 to 1 ready output
 TONE_HZ = 100e3
 TONE_V = 0.2
-TONE_START_S = 11.5e-6
+TONE_START_S = 13e-6
 TONE_COUNT = 80
+COLUMNS = ("smp", "cm1", "cm2", "cm3", "vout", "vcm", "ready", "int_clr")
+
+
+def read_record(folder):
+    time, columns = read_wrdata(Path(folder) / "startup.dat", len(COLUMNS))
+    return time, dict(zip(COLUMNS, columns))
 
 
 def settle_time(instants, common_modes, reference):
@@ -35,15 +42,29 @@ def settle_time(instants, common_modes, reference):
     return latest
 
 
+def ready_time(time, ready):
+    """First rise of ready through the bridge's threshold; ready must stay high from there on."""
+    above = ready > LEVEL
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if index.size == 0:
+        raise ToneError("ready never rises")
+    first = index[0]
+    if not np.all(above[first + 1:]):
+        raise ToneError("ready falls again after it has risen")
+    fraction = (LEVEL - ready[first]) / (ready[first + 1] - ready[first])
+    return time[first] + fraction * (time[first + 1] - time[first])
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    time, (clock, cm1, cm2, cm3, output, vcm) = read_wrdata(folder / "startup.dat", 6)
+    time, wave = read_record(folder)
+    clock = wave["smp"]
     late = time > time[-1] / 2
     edges = falling_edges(time, clock, (clock[late].max() + clock[late].min()) / 2)
     edges = edges[edges + OUTPUT_DELAY < time[-1]]
     instants = edges + OUTPUT_DELAY
-    modes = [sample_at(time, values, instants) for values in (cm1, cm2, cm3)]
-    reference = sample_at(time, vcm, instants)
+    modes = [sample_at(time, wave[key], instants) for key in ("cm1", "cm2", "cm3")]
+    reference = sample_at(time, wave["vcm"], instants)
     for index, values in enumerate(modes, 1):
         print(f"final_cm{index}_error_mv = {(values[-1] - reference[-1]) * 1e3:.4g}")
 
@@ -52,9 +73,10 @@ def main(argv):
         print("note: an OTA output common mode never settled within 20 mV of vcm", file=sys.stderr)
         settled = time[-1]
     print(f"settle_us = {settled * 1e6:.4g}")
+    print(f"ready_us = {ready_time(time, wave['ready']) * 1e6:.4g}")
 
     record = take_record(edges, TONE_START_S, TONE_COUNT, FS)
-    amplitude, _ = measure_tone(sample_at(time, output, record + OUTPUT_DELAY), TONE_HZ, FS, record[0])
+    amplitude, _ = measure_tone(sample_at(time, wave["vout"], record + OUTPUT_DELAY), TONE_HZ, FS, record[0])
     if amplitude <= 0:
         raise ToneError("no output at the tone")
     print(f"tone_gain_db = {20 * math.log10(amplitude / TONE_V):.4g}")

@@ -97,7 +97,7 @@ def integrator_netlist(branches, integrator):
              "",
              "* AMPLIFIER AND COMMON-MODE LOOP",
              "xota vdd vss sn sp outp outn cmfb vbn vbnc vbp vbpc warlet_ota",
-             "xcmfb vdd vss outp outn vcm vbn vbnc vbp vbpc cmfb phi1 phi1b phi2 phi2b warlet_cmfb",
+             "xcmfb vdd vss outp outn vcm vbn vbnc vbp vbpc cmfb phi1 phi1b phi2 phi2b clr warlet_cmfb",
              "",
              "* CLEAR",
              "xclear_sp sp vcmi clr vss warlet_nsw",

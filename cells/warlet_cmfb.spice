@@ -1,4 +1,4 @@
-.subckt warlet_cmfb vdd vss outp outn vcm vbn vbnc vbp vbpc cmfb phi1 phi1b phi2 phi2b
+.subckt warlet_cmfb vdd vss outp outn vcm vbn vbnc vbp vbpc cmfb phi1 phi1b phi2 phi2b clr
 
 * SENSE CAPACITORS
 * The sink gates on cmfb take a different charge in each phase, which shifts the output common mode by roughly
@@ -23,6 +23,11 @@ XMBN botn phi1 vref vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 a
 XMONN topn phi2 outn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum size, little charge on the output
 XMONP topn phi2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; conducts at the upper swing
 XMFN botn phi2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-voltage node, NMOS alone
+
+* CLEAR
+* While the outputs are clamped to vcm, cmfb is held at the replica's balance level, so the sense and refresh
+* capacitors hold exactly their balanced charge and the loop is balanced when the clear is released.
+XMCLR cmfb clr vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 6 ns on 3.3 pF, under 1 mV of charge on cmfb at release
 
 * REFRESH REFERENCE
 * A 1/13 replica of one OTA folding node gives each CMFB its own refresh level, so the refresh charge stays off

@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module warlet_seq #(
-    parameter int WAKE_CYCLES = 16,   // int_clr held after bias_en rises
+    parameter int WAKE_CYCLES = 64,   // int_clr held after bias_en rises
     parameter int CLEAR_CYCLES = 2,   // int_clr pulse of a clear request
-    parameter int WAIT_CYCLES = 64    // int_clr falling to ready rising
+    parameter int WAIT_CYCLES = 8     // int_clr falling to ready rising
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -23,7 +23,7 @@ module warlet_seq #(
     READY = 3'd4
   } state_t;
 
-  localparam int COUNT_BITS = $clog2(WAIT_CYCLES);
+  localparam int COUNT_BITS = $clog2(WAKE_CYCLES > WAIT_CYCLES ? WAKE_CYCLES : WAIT_CYCLES);
 
   // SYNCHRONIZERS
   // No reset synchronizer is needed: every register past the first stages holds its reset value as its next
@@ -53,7 +53,7 @@ module warlet_seq #(
 
   // STATE AND COUNT
   // A clear request in WAKE is absorbed, because int_clr is already high there and the bias still needs its
-  // full 16 cycles. In CLEAR, WAIT or READY it starts a new pulse and a full wait.
+  // full wake-up. In CLEAR, WAIT or READY it starts a new pulse and a full wait.
   state_t                  state;
   state_t                  state_next;
   logic [COUNT_BITS-1:0]   count;
