@@ -58,6 +58,10 @@ seq-flow: build
 startup: build
 	signoff sim signoff/warlet.toml startup --corner tt --out build/startup
 
+# From the run folder that make startup leaves.
+doc/startup_cm.png: benches/startup_plot.py benches/startup_post.py
+	$(PYTHON) benches/startup_plot.py build/startup/spec/startup/tt $@
+
 # Redraws unconditionally, so a changed script never leaves an older GDS in place.
 layout:
 	$(PYTHON) layout/caps.py

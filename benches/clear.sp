@@ -23,7 +23,7 @@ vcore_enable core_en 0 {vdd}
 * The second request comes while the wait after the first one is still running.
 vreset rst_n 0 pwl(0 0 50n 0 60n {vdd})
 venable en 0 pwl(0 0 100n 0 110n {vdd})
-vclearrequest clear 0 pwl(0 0 24.1u 0 24.11u {vdd} 24.35u {vdd} 24.36u 0 24.85u 0 24.86u {vdd} 25.1u {vdd} 25.11u 0)
+vclearrequest clear 0 pwl(0 0 23u 0 23.01u {vdd} 23.25u {vdd} 23.26u 0 23.75u 0 23.76u {vdd} 24u {vdd} 24.01u 0)
 asequencer_in [clk rst_n en clear] [clk_d rst_n_d en_d clear_d] sequencer_in
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 asequencer [clk_d rst_n_d en_d clear_d] [bias_en_d int_clr_d ready_d] sequencer
@@ -50,7 +50,7 @@ xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 .options rshunt=1e12
 .nodeset v(xdut.vbn)=0.745 v(xdut.vbnc)=1.06 v(xdut.vbp)={vdd-1.15} v(xdut.vbpc)={vdd-0.92}
 
-.tran 2.5n 41.1u
+.tran 2.5n 38.9u
 
 .control
 save v(smp) v(clear) v(int_clr_level) v(ready_level) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn) v(vcm) i(vreference)

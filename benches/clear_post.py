@@ -15,12 +15,12 @@ FS = 8e6
 TONE_HZ = 100e3
 TONE_COUNT = 80
 LEVEL = 0.5  # threshold of the bridges' 0 to 1 outputs
-CURRENT_FROM_S = 1e-6  # the .ic release at t = 0 is the bench's own transient
+CURRENT_FROM_S = 4e-6  # the .ic release at t = 0 settles during the first microseconds of the wake-up
 COLUMNS = ("smp", "request", "int_clr", "ready", "cm1", "cm2", "cm3", "vcm", "vout", "vcm_current")
 
 # RECORD TIMING, SET BY benches/clear.sp
-BEFORE_START_S = 14e-6
-AFTER_START_S = 31e-6
+BEFORE_START_S = 12.9e-6
+AFTER_START_S = 28.8e-6
 
 
 def rising(time, values, threshold):

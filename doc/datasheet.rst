@@ -224,13 +224,13 @@ and the two-flop synchronizer puts each change at the third edge.
      - low at once
    * - en rises
      - rises at edge 3
-     - stays high 16 cycles (2 us) after bias_en rises
-     - rises 64 cycles (8 us) after int_clr falls
+     - stays high 64 cycles (8 us) after bias_en rises
+     - rises 8 cycles (1 us) after int_clr falls
    * - clear rises while waiting or ready
      - stays high
      - high for 2 cycles from edge 3
-     - low from edge 3, high again 64 cycles after int_clr falls
-   * - clear rises during the 16-cycle wake-up
+     - low from edge 3, high again 8 cycles after int_clr falls
+   * - clear rises during the 64-cycle wake-up
      - stays high
      - unchanged, the request is absorbed
      - unchanged
@@ -243,8 +243,21 @@ and the two-flop synchronizer puts each change at the third edge.
      - high
      - low
 
-In the start-up bench at tt (CI run of 3e97fe1), en rose at 1.0 us, bias_en at 1.26 us, int_clr fell at
-3.26 us and ready rose at 11.26 us. The filter's output common modes had settled at 8.1 us.
+While int_clr is high, the clear switches hold every summing node at vcmi and every OTA output at vcm, and
+each CMFB holds its cmfb node at the level of its own replica. The sense and refresh capacitors then carry
+the charge they hold in balance, so the common-mode loops are balanced when int_clr falls and a clear of a
+running filter draws almost no current from vcm. The wake-up count covers the bias cell. After bias_en
+rises, vbp (the gate line of every OTA's PMOS tail and loads) comes down from vdd at about 0.3 V/us and
+settles 5 to 7 us later, and until then no output common mode can be held at vcm.
+
+In the start-up bench at tt (``signoff sim`` on e162bef, schematic transistors with
+the extracted array), en rose at 1.0 us, int_clr fell at 9.26 us and ready rose at 10.26 us. The output
+common modes were within 20 mV of vcm for good from 6.7 us, while int_clr still held them, and the release
+did not move them.
+
+.. figure:: startup_cm.png
+
+   Output common modes of the three OTAs during the start-up bench at tt.
 
 Electrical characteristics
 --------------------------
@@ -346,7 +359,8 @@ Plots
 
 The plots are made by ``make datasheet`` from the run folder of a whole ``signoff run`` of
 signoff/warlet.toml (``benches/datasheet_figures.py``), except the spectrum, which ``make spectra`` makes,
-and the array, which ``layout/render.py`` makes.
+the array, which ``layout/render.py`` makes, and the start-up traces, which ``make doc/startup_cm.png`` makes
+from the run folder of ``make startup``.
 
 .. figure:: response.png
 

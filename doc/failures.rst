@@ -53,6 +53,23 @@ Switches and amplifiers
   3.1 % at ss_hot, and the ripple at ss_hot from 0.11 to 0.13 dB. The response rows still hold, and the
   start-up row is a limit of the specification, so the larger capacitors stay.
 
+- **Common modes thrown to ground when the wake-up clear ended.** While int_clr was high the clamped outputs
+  sat about 150 mV under vcm and the clamps drew about 1.2 mA from vcm (60 mV across the bench's 50 Ohm).
+  When int_clr fell at 3.26 us all three output common modes fell to 0 V, stayed there to about 5 us, rose to
+  1.09 V and settled at 8.08 us, and ready rose at 11.26 us (``startup`` at tt on 2beaada). Cause: after
+  bias_en rises, vbp comes down from vdd only at the 10 uA of the bias cell's reference leg, about 0.3 V/us
+  into the PMOS gates of the three OTAs, and settles 5 to 7 us later. Until then the PMOS tails and loads
+  are nearly off while the vbn three quarters of every folding sink are on, so each output is pulled down
+  through its clamp, the CMFB replica's vref stays near 0 V, and the refresh takes cmfb there as well. At the
+  release the outputs have no load current to hold them and wait at ground for vbp. Holding cmfb at vref
+  during the clear does not help by itself: released at 2.26 us with that change, the outputs fell to 0 V in
+  the same way (scratch copy of the same start-up deck at tt, with an 8-cycle wake-up). Fix: each CMFB ties
+  cmfb to its replica level while int_clr is high, so the sense and refresh capacitors hold their balanced
+  charge, and the sequencer holds int_clr for 64 cycles after bias_en rises, which is past the bias cell's
+  settling at tt, ss_cold and ff_cold. The common modes then reach vcm under the clamps and do not move at
+  the release, and ready rises 8 cycles later (figures in the start-up and clear rows of the pending list).
+  Start-up within 4 us and ready within 6 us need vbp brought down faster inside the bias cell.
+
 - **Step residual at 54 ns, attempt 1.** The rows ``settle_ota1`` to ``settle_ota3`` (0.05 %) read 1.01,
   1.02 and 0.23 % at tt and 3.12, 2.91 and 1.18 % at ss_hot (CI run of 2e50018). Cause: 3.4 pF of sink gate
   on the CMFB node forced 1 pF sense capacitors onto every output. Fix tried: the CMFB controls a quarter of
@@ -230,6 +247,10 @@ Benches
 
 Model and sequencer
 -------------------
+
+- **Wake-up count cut short.** With a 40-cycle wake-up and an 8-cycle wait the sequencer released int_clr
+  after 8 cycles, because the counter's width came from the wait count alone and the wake-up's end was
+  compared in 3 bits (scratch start-up deck at tt). Fix: the width comes from the larger of the two counts.
 
 - **Offset gains of the model below the transistors.** With the branch table's capacitances alone the model
   gave OTA 1 an offset gain of 2.46, and the whole filter on transistors read 2.78 for a known 2 mV input

@@ -13,12 +13,12 @@ from model.tones import ToneError  # noqa: E402
 
 PERIOD = 1 / clear_post.FS
 STEP = 2.5e-9
-STOP = 41.1e-6
+STOP = 38.9e-6
 VCM = 0.9
-REQUESTS = (24.1e-6, 24.85e-6)
-CLEARS = (24.385e-6, 25.135e-6)
-RELEASES = (24.635e-6, 25.385e-6)
-READY = (9.385e-6, 26.385e-6)
+REQUESTS = (23.0e-6, 23.75e-6)
+CLEARS = (23.26e-6, 24.01e-6)
+RELEASES = (23.51e-6, 24.26e-6)
+READY = (9.385e-6, 25.26e-6)
 
 
 # SYNTHETIC BENCH
@@ -26,7 +26,7 @@ def pulse(time, start, stop):
     return ((time >= start) & (time < stop)).astype(float)
 
 
-def make_waves(excursions=(0.0, 0.0, 0.0), excursion_at=25.0e-6, clear_current=0.0, gain_after=1.0):
+def make_waves(excursions=(0.0, 0.0, 0.0), excursion_at=24.0e-6, clear_current=0.0, gain_after=1.0):
     # 50 points a clock period, so every falling edge of smp lies exactly one period after the last.
     index = np.arange(int(round(STOP / STEP)))
     time = index * STEP
@@ -80,8 +80,13 @@ def test_excursion_worst_mode_in_both_orders(tmp_path, capsys):
     assert figures(tmp_path, capsys)["cm_excursion_mv"] == pytest.approx(80.0, rel=1e-3)
 
 
+def test_excursion_in_first_clear_counts(tmp_path, capsys):
+    write(tmp_path, *make_waves(excursions=(0.0, -0.060, 0.0), excursion_at=23.4e-6))
+    assert figures(tmp_path, capsys)["cm_excursion_mv"] == pytest.approx(60.0, rel=1e-3)
+
+
 def test_excursion_after_ready_is_not_counted(tmp_path, capsys):
-    write(tmp_path, *make_waves(excursions=(0.0, 0.2, 0.0), excursion_at=28e-6))
+    write(tmp_path, *make_waves(excursions=(0.0, 0.2, 0.0), excursion_at=27e-6))
     assert figures(tmp_path, capsys)["cm_excursion_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
@@ -133,7 +138,7 @@ def test_single_request_fails(tmp_path):
 
 def test_short_record_fails(tmp_path):
     time, columns = make_waves()
-    keep = time < 38e-6
+    keep = time < 35e-6
     write(tmp_path, time[keep], [values[keep] for values in columns])
     with pytest.raises(ToneError):
         clear_post.main(["clear_post", str(tmp_path)])

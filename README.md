@@ -61,7 +61,10 @@ The noise row is an estimate from .noise runs of each OTA in its phase networks 
 switched branch, and says so, because ngspice has no periodic noise analysis. The sequencer's slacks are the
 worst over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The
 start-up bench runs the sequencer's RTL in Icarus through ngspice's d_cosim, with en rising at 1 us once the
-supply is up, and ready rises at 11.26 us at every corner. The step residual misses its target at every
+supply is up. The sequencer holds int_clr for 64 cycles after bias_en rises, which covers the bias cell's
+settling, and raises ready 8 cycles after int_clr falls (in the CI run of f676f00 they were 16 and 64, and ready
+rose at 11.26 us at every corner). The clear bench sends two clear requests through the same RTL while a tone
+runs through the settled filter. The step residual misses its target at every
 corner but ff_cold, after three recorded attempts, while every response row holds. The HD3 stretch goal is
 missed at ss_cold. `signoff/pending` lists these open rows with their reasons.
 
