@@ -231,8 +231,8 @@ commit before the fix, as each entry says.
      - The cause is vbp, which the bias cell brings down from vdd in 5 to 7 us after bias_en (see the design
        failures). Each CMFB now ties cmfb to its replica level while int_clr is high, so the sense and
        refresh capacitors hold their balanced charge, and the sequencer holds int_clr for 64 cycles, past the
-       bias settling. The common modes settle under the clamps at 6.70 us (tt, ff_cold) and 7.83 us (ss_cold)
-       and move by under 1 mV at the release (``startup`` on e162bef). Two clears of the running filter keep
+       bias settling. The common modes settle under the clamps at 6.70 us (tt, ff_cold), 6.83 us (ss_hot)
+       and 7.83 us (ss_cold) and move by at most 3.7 mV at the release (``startup`` on e162bef). Two clears of the running filter keep
        every output common mode within 14.3, 20.6 and 23.3 mV of vcm at tt, ss_cold and ff_cold, and draw
        0.55, 10.7 and 9.8 uA from vcm, the current that the replica's few millivolts of common-mode error
        leave in the clamps (``clear`` on cc9202f). Start-up within 4 us needs a faster vbp and stays in the
@@ -242,7 +242,7 @@ commit before the fix, as each entry says.
    * - R4-6
      - The start-up row read 8.07 us while ready rose at 11.26 us.
      - minor
-     - ready rises 8 cycles after int_clr falls, at 10.26 us at tt, ss_cold and ff_cold, after the common
+     - ready rises 8 cycles after int_clr falls, at 10.26 us at every corner, after the common
        modes have settled. The start-up bench prints ready_us beside settle_us, both counted from the start
        of the supply ramp.
      - ``startup`` (row ``ready_time``, 6 us, in the pending list), ``seq_bench`` and ``seq_flow``.

@@ -66,9 +66,10 @@ Switches and amplifiers
   the same way (scratch copy of the same start-up deck at tt, with an 8-cycle wake-up). Fix: each CMFB ties
   cmfb to its replica level while int_clr is high, so the sense and refresh capacitors hold their balanced
   charge, and the sequencer holds int_clr for 64 cycles after bias_en rises, which is past the bias cell's
-  settling at tt, ss_cold and ff_cold. The common modes now come within 20 mV of vcm under the clamps at
-  6.70 us at tt and ff_cold and 7.83 us at ss_cold, move by under 1 mV at the release at 9.26 us, and ready
-  rises 8 cycles later at 10.26 us (``startup`` at tt, ss_cold and ff_cold on e162bef). Start-up within 4 us
+  settling at every corner. The common modes now come within 20 mV of vcm under the clamps at 6.70 us at tt
+  and ff_cold, 6.83 us at ss_hot and 7.83 us at ss_cold, move by at most 3.7 mV at the release at 9.26 us
+  (to the loop's own offset of a few millivolts), and ready rises 8 cycles later at 10.26 us (``startup`` at
+  every corner on e162bef). Start-up within 4 us
   and ready within 6 us need vbp brought down faster inside the bias cell. In a scratch copy of the start-up
   deck at tt with the bias cell's PMOS reference leg at four times its width and current, vbp settled about
   2 us after bias_en instead of about 6 us, but the rows were not run with it.

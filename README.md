@@ -143,6 +143,7 @@ the same decks, which is how much this machine varied between the two runs.
 | `make datasheet` | the supply power by block, the area estimate, the datasheet's plots and its electrical table, from the run folder of the last `signoff run` (`SIGNOFF_RUN`) |
 | `make seq-test`, `make seq-bench`, `make seq-flow` | the sequencer's testbenches in Icarus, its bench and its OpenROAD flow through `signoff sim` |
 | `make doc/warlet_caps.png` | renders the drawn array |
+| `make startup`, `make doc/startup_cm.png` | the start-up bench at tt, and its common-mode traces from that run |
 
 The project needs these tools on the path: ngspice 45 with the SKY130 kit under `$PDK_ROOT` and Icarus's
 ngspice plug-in for d_cosim, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`,
