@@ -50,11 +50,14 @@ xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 .options rshunt=1e12
 .nodeset v(xdut.vbn)=0.745 v(xdut.vbnc)=1.06 v(xdut.vbp)={vdd-1.15} v(xdut.vbpc)={vdd-0.92}
 
+* One tone period is read from 12.9 us, before the first request, and one from 28.8 us, each 4.5 us after
+* int_clr falls, where the tone's gain has settled to within 0.01 dB.
 .tran 2.5n 38.9u
 
 .control
 save v(smp) v(clear) v(int_clr_level) v(ready_level) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn) v(vcm) i(vreference)
-* The bridges and d_cosim integrate nothing, so the default truncation tolerance is kept (see the start-up deck).
+* Any XSPICE instance makes ngspice lower trtol to 1 for the whole circuit. The bridges and d_cosim integrate
+* nothing, so the default of 7 is kept.
 set xtrtol=7
 run
 let cm1 = (v(xdut.v1p) + v(xdut.v1n))/2
