@@ -232,10 +232,11 @@ commit before the fix, as each entry says.
        failures). Each CMFB now ties cmfb to its replica level while int_clr is high, so the sense and
        refresh capacitors hold their balanced charge, and the sequencer holds int_clr for 64 cycles, past the
        bias settling. The common modes settle under the clamps at 6.70 us (tt, ff_cold), 6.83 us (ss_hot)
-       and 7.83 us (ss_cold) and move by at most 3.7 mV at the release (``startup`` on e162bef). Two clears of the running filter keep
-       every output common mode within 14.3, 20.6 and 23.3 mV of vcm at tt, ss_cold and ff_cold, and draw
-       0.55, 10.7 and 9.8 uA from vcm, the current that the replica's few millivolts of common-mode error
-       leave in the clamps (``clear`` on cc9202f). Start-up within 4 us needs a faster vbp and stays in the
+       and 7.83 us (ss_cold) and move by at most 3.7 mV at the release (``startup`` on e162bef). Two clears
+       of the running filter keep every output common mode within 14.3, 18.9, 20.6 and 23.3 mV of vcm at tt,
+       ss_hot, ss_cold and ff_cold, draw at most 0.55, 8.6, 10.7 and 9.8 uA from vcm, which is the current
+       that the replica's few millivolts of common-mode error leave in the clamps, and change the tone's gain
+       by under 0.001 dB (``clear`` on cc9202f). Start-up within 4 us needs a faster vbp and stays in the
        pending list.
      - ``startup`` (rows ``startup`` and ``startup_fast``) and ``clear`` (rows ``clear_cm_excursion``,
        ``clear_vcm_current`` and ``clear_gain``) at every corner.
