@@ -69,7 +69,11 @@ Switches and amplifiers
   settling at every corner. The common modes now come within 20 mV of vcm under the clamps at 6.70 us at tt
   and ff_cold, 6.83 us at ss_hot and 7.83 us at ss_cold, move by at most 3.7 mV at the release at 9.26 us
   (to the loop's own offset of a few millivolts), and ready rises 8 cycles later at 10.26 us (``startup`` at
-  every corner on e162bef). Start-up within 4 us
+  every corner on e162bef). The tie is what lets the common modes settle under the clamps: with the same
+  counts and the former CMFB, whose refresh moves cmfb by only about 15 % of its error a period, they were
+  still 20 mV off vcm at 8.0 us, settled at 8.2 us and stepped by 5 mV at the release (``startup`` at tt on a
+  copy of 777c126 with the CMFB of 2beaada). In a clear of the settled filter the two read the same,
+  14.25 mV and 0.55 against 0.60 uA (``clear`` at tt, same copy). Start-up within 4 us
   and ready within 6 us need vbp brought down faster inside the bias cell. In a scratch copy of the start-up
   deck at tt with the bias cell's PMOS reference leg at four times its width and current, vbp settled about
   2 us after bias_en instead of about 6 us, but the rows were not run with it.
