@@ -25,12 +25,7 @@ xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 * settled levels during the operating point instead and released when the transient starts.
 .ic v(xdut.xint1.cmfb)=0.74 v(xdut.xint2.cmfb)=0.74 v(xdut.xint3.cmfb)=0.74
 .ic v(xdut.v1p)=0.87 v(xdut.v1n)=0.87 v(xdut.v2p)=0.87 v(xdut.v2n)=0.87 v(outp)=0.87 v(outn)=0.87
-* The vcmi divider is held too. The kit's xhigh_po body term becomes a negative resistance above about 50 V
-* across the resistor, so .op can land on a false solution with cm2 near 1e9 V and vcmi below ground.
-.ic v(xdut.xbias.cm1)={0.75*vdd} v(xdut.xbias.cm2)={vdd/2} v(xdut.vcmi)={vdd/4}
-* The other bias nodes get a first guess and every node a 1 Tohm shunt, because otherwise the same body term
-* can overflow during the operating point at ss_cold, which voids the run. The shunts leak under 1 pA.
-.options rshunt=1e12
+* The bias nodes get a first guess.
 .nodeset v(xdut.vbn)=0.745 v(xdut.vbnc)=1.06 v(xdut.vbp)={vdd-1.15} v(xdut.vbpc)={vdd-0.92}
 
 .include adc_load.inc

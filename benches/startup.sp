@@ -8,13 +8,6 @@ Warlet startup: supply, reference and bias current rise from zero, then a tone
 * KLU solves the whole-filter matrix faster than the default solver.
 .options klu
 .options num_threads=1
-* Every node gets a 1 Tohm shunt, because the body term of the kit's xhigh_po resistor can overflow during the
-* zero-supply operating point at ff_cold, which voids the run. The shunts leak under 2 pA.
-.options rshunt=1e12
-* The zero-supply operating point can also land on a false solution of the vcmi divider, which the same body
-* term makes consistent: at tt once, cm1 came out near -1.4e9 V and vcmi at 26 V, and the filter never started.
-* The divider nodes are held at their zero-supply level during the operating point and released at t = 0.
-.ic v(xdut.xbias.cm1)=0 v(xdut.xbias.cm2)=0 v(xdut.vcmi)=0
 
 * SUPPLIES RISING FROM ZERO IN 1 US
 vdd vdd 0 pwl(0 0 1u {vdd})

@@ -7,7 +7,7 @@ XMSN ibias en vbnc vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.
 XMSP ibias enb vbnc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input switch, conducts near 1 V
 
 * NMOS REFERENCE
-XRN vbnc vbn vss sky130_fd_pr__res_xhigh_po_0p35 l=4.3 ; sets the sink Vds near 0.3 V
+XRN vbnc vbn vss sky130_fd_pr__res_high_po_0p35 l=30.7 ; 31.5 kOhm, sets the sink Vds near 0.3 V
 XMRC vbn vbnc nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode, 1/10 of the OTA cascode
 XMR nref vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 10 uA, 1/26 of an OTA folding sink, its 3 um fingers
 
@@ -30,10 +30,10 @@ XMOFFPC vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 
 * INPUT COMMON MODE
 XMCMS cmtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch, well under 1% of the divider
-XRC1 cmtop cm1 vss sky130_fd_pr__res_xhigh_po_0p35 l=3 ; matched unit, about 20 uA total
-XRC2 cm1 cm2 vss sky130_fd_pr__res_xhigh_po_0p35 l=3 ; matched unit, about 20 uA total
-XRC3 cm2 vcmi vss sky130_fd_pr__res_xhigh_po_0p35 l=3 ; matched unit, about 20 uA total
-XRC4 vcmi vss vss sky130_fd_pr__res_xhigh_po_0p35 l=3 ; matched unit, quarter tap
+XRC1 cmtop cm1 vss sky130_fd_pr__res_high_po_0p35 l=21 ; matched unit, about 20 uA total
+XRC2 cm1 cm2 vss sky130_fd_pr__res_high_po_0p35 l=21 ; matched unit, about 20 uA total
+XRC3 cm2 vcmi vss sky130_fd_pr__res_high_po_0p35 l=21 ; matched unit, about 20 uA total
+XRC4 vcmi vss vss sky130_fd_pr__res_high_po_0p35 l=21 ; matched unit, quarter tap
 
 * DECOUPLING
 XCN vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF against gate kickback
