@@ -91,6 +91,54 @@ Switches and amplifiers
   fingers (see CI wall time below) the gaps read 1.60 and 1.62 ns and the leads 1.06 to 1.95 ns
   (``make crossings`` on 673ee0a).
 
+- **Bias resistors without a temperature coefficient.** The cascode level shift (RN) and the vcmi divider
+  were res_xhigh_po, whose ngspice model drops its temperature coefficient: alone at tt, 4.3 um of it read
+  31.49, 31.50 and 31.48 kOhm at -40, 27 and 85 C. The sinks' drain-source margin at the temperature
+  extremes was therefore simulated with a resistor that does not move, and the same model's body term gave
+  the false operating points described under Benches. Fix: res_high_po_0p35, 30.7 um for RN and 21 um for
+  each divider unit. Alone at tt, RN reads 30.63, 31.51 and 32.54 kOhm at -40, 27 and 85 C, and a .noise
+  run gives 22.85 nV/rtHz across it, the thermal noise of 31.5 kOhm. The bias cell alone, at each corner's
+  models, reads as follows (old values from commit 2beaada in parentheses):
+
+  - tt: RN 31.51 kOhm (31.49), vcmi 0.446 V (0.446), sink margin Vds - Vdsat 116 mV (116);
+  - ss_cold: 33.73 kOhm (36.20), 0.421 V (0.421), 154 mV (174);
+  - ss_hot: 35.84 kOhm (36.19), 0.421 V (0.421), 126 mV (129);
+  - ff_cold: 27.03 kOhm (26.77), 0.471 V (0.471), 107 mV (105).
+
+  The margin is the least of the three reference sinks (MR, MK, ML). The start-up deck no longer holds the
+  divider during its operating point, and neither it nor the harness of the other whole-filter benches
+  carries the 1 TOhm node shunts. The start-up bench then read 8.075 us at tt and 8.20 us at ff_cold, with
+  ready at 11.261 us, and the noise bench 95.3 uVrms at tt (``startup`` and ``noise``, commit e1019a7). The
+  hd3 bench, which runs on the harness, converged at all four corners on the same commit.
+
+- **HD3 at ss_cold.** The hd3 row read -68.3 dBc at ss_cold against -91.5 at tt and -90.6 at ss_hot, under
+  the -70 dBc stretch goal (CI run of f676f00). To find the cause, a copy of the hd3 deck ran to 18.2 us and
+  took the harmonics from one tone period from 8 us. It read -68.9 dBc at ss_cold, and each candidate was
+  changed alone in it (ss_cold, schematic transistors, extracted array, commit 2beaada):
+
+  - every transmission gate an ideal 500 Ohm switch: -83.6 dBc, and V1 from -71.0 to -83.8 dBc;
+  - only the four input gates ideal: -73.5 dBc, and V1 at -86.1 dBc;
+  - only the ADC's take gates ideal: -70.6 dBc, V1 unchanged;
+  - the four input gates as an ideal switch in series with the gate's own static Ron(V) at ss_cold, with no
+    capacitance or charge: -68.8 dBc, and V1 at -71.4 dBc.
+
+  Cause: the gates' Ron over the swing. At ss, -40 C, 1.7 V it rises from 234 Ohm at 0.6 V to 1.22 kOhm at
+  0.95 V and falls to 720 Ohm at 1.1 V (a DC sweep of the gate alone), because the NMOS turns off before the
+  PMOS takes over. In series with the 1 kOhm source the input gate sets the time constant of the input
+  branches, and at ss_cold the charge transfer is not complete at the end of a phase (OTA 1 leaves 0.42 % of
+  a step at 54 ns), so the lost part follows Ron(V). The input gates carry most of it, but not all: with only
+  those four gates at 12/42 um the copy read -65.4 dBc, so the larger gates' own charge also counts and the
+  figure is a sum of terms from several gates. Fix: every signal gate at 12/0.15 um NMOS and 42/0.35 um PMOS,
+  which holds Ron between 116 and 453 Ohm over the same swing. In the copy, gates of 24/28 um read -70.9 dBc,
+  of 12/42 um -72.4 dBc and of 30/35 um -73.4 dBc.
+  The 30/35 um gate read -74.6, -78.0, -81.5 and -82.2 dBc at ss_cold, tt, ss_hot and ff_cold (``hd3``,
+  commit 16a3d83), but its NMOS loads phi1 and phi2 enough to stretch the early lead at ss_low_passives to
+  2.14 ns against the plan's 2 ns (``clkgen`` there), where the 12/42 um gate reads 1.997 ns. With the 12/42 um
+  gate the hd3 bench reads -73.8, -77.4, -83.5 and -81.2 dBc at ss_cold, tt, ss_hot and ff_cold (commit
+  e1019a7), and the gate's worst switch_ron figure is 453 Ohm, at ss_cold. Both sizes cost HD3 at tt and
+  ss_hot against the first gate (-91.5 and -90.6 dBc), which was not traced. The copy at tt read 3.053 mW of
+  supply power with the first gate and 3.089 mW with the 30/35 um gate.
+
 Capacitor array
 ---------------
 
