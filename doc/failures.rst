@@ -127,8 +127,8 @@ Switches and amplifiers
   PMOS takes over. In series with the 1 kOhm source the input gate sets the time constant of the input
   branches, and at ss_cold the charge transfer is not complete at the end of a phase (OTA 1 leaves 0.42 % of
   a step at 54 ns), so the lost part follows Ron(V). The input gates carry most of it, but not all: with only
-  those four gates at 12/42 um the copy read -65.4 dBc, so the larger gates' own charge also counts and the
-  figure is a sum of terms from several gates. Fix: every signal gate at 12/0.15 um NMOS and 42/0.35 um PMOS,
+  those four gates at 12/42 um the copy read -65.4 dBc, and with every gate but those four at 12/42 um
+  -70.0 dBc, so the larger gates' own charge also counts and the figure is a sum of terms from several gates. Fix: every signal gate at 12/0.15 um NMOS and 42/0.35 um PMOS,
   which holds Ron between 116 and 453 Ohm over the same swing. In the copy, gates of 24/28 um read -70.9 dBc,
   of 12/42 um -72.4 dBc and of 30/35 um -73.4 dBc.
   The 30/35 um gate read -74.6, -78.0, -81.5 and -82.2 dBc at ss_cold, tt, ss_hot and ff_cold (``hd3``,
