@@ -42,12 +42,10 @@ xdut vdd 0 ibias vcm clk core_en clr inp inn outp outn smp warlet_core
 xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 
 * START FROM THE SETTLED STATE
-* As in the other whole-filter benches, the CMFB nodes, the outputs and the vcmi divider are held at their
-* settled levels during the operating point and released when the transient starts.
+* As in the other whole-filter benches, the CMFB nodes and the outputs are held at their settled levels during
+* the operating point and released when the transient starts.
 .ic v(xdut.xint1.cmfb)=0.74 v(xdut.xint2.cmfb)=0.74 v(xdut.xint3.cmfb)=0.74
 .ic v(xdut.v1p)={vdd/2} v(xdut.v1n)={vdd/2} v(xdut.v2p)={vdd/2} v(xdut.v2n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-.ic v(xdut.xbias.cm1)={0.75*vdd} v(xdut.xbias.cm2)={vdd/2} v(xdut.vcmi)={vdd/4}
-.options rshunt=1e12
 .nodeset v(xdut.vbn)=0.745 v(xdut.vbnc)=1.06 v(xdut.vbp)={vdd-1.15} v(xdut.vbpc)={vdd-0.92}
 
 * One tone period is read from 12.9 us, before the first request, and one from 28.8 us, each 4.5 us after

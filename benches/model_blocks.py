@@ -19,8 +19,8 @@ from spicerun import ROOT, BenchError, preamble, run, values  # noqa: E402
 
 PERIOD_NS = 125.0
 OTAS = (1, 2, 3)
-# Bias nodes given to every phase network as a first guess. Without them the kit's xhigh_po body term let .op
-# land on a false solution with vbn near 260 V in one mismatch sample of a faulty OTA.
+# Bias nodes given to every phase network as a first guess, so that .op of a mismatch sample starts from the
+# bias cell's own solution.
 BIAS_NODES = {"vbn": "vbn", "vbnc": "vbnc", "vbp": "vbp", "vbpc": "vbpc", "vcmi": "vcmi",
               "cm1": "xbias.cm1", "cm2": "xbias.cm2"}
 PHASES = (1, 2)

@@ -12,15 +12,28 @@ XMRC vbn vbnc nref vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 XMR nref vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; 10 uA, 1/26 of an OTA folding sink, its 3 um fingers
 
 * PMOS CASCODE BIAS
-XMD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak diode, Vsg one cascode Vsg plus 0.3 V
-XMKC vbpc vbnc nk vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the reference cascode
-XMK nk vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; copy of the reference sink
+XMD vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; weak diode, Vsg one cascode Vsg plus 0.3 V
+XMKC vbpc vbnc nk vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; two copies of the reference cascode
+XMK nk vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=3 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 ; 20 uA, two copies of the reference sink
 
 * PMOS REFERENCE
-XMP pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 10 uA, 1/10 of an OTA load
-XMPC vbp vbpc pref vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1/10 of an OTA load cascode
-XMLC vbp vbnc nl vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of the reference cascode
-XML nl vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; copy of the reference sink
+XMP pref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 ; 30 uA at the loads' 2.5 uA a finger
+XMPC vbp vbpc pref vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=3 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; three of the former 1/10 load cascode
+XMLC vbp vbnc nl vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=3 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; three copies of the reference cascode
+XML nl vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=3 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32 ; 30 uA, three copies of the reference sink, for a fast vbp
+
+* WAKE-UP BOOST ON VBP
+* vbp carries the gates of every PMOS source, tens of pF, which the 10 uA leg alone brings down from vdd in about
+* 4 us. While the detector sees vbp well above its level, the boost pulls it down, and it lets go about 60 mV
+* above the final level, which the reference leg then reaches alone. In shutdown the detector is held high, so
+* no boost current flows with en low.
+XMDT det vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one finger of XMP, 2.5 uA at the settled vbp
+XMDS det vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1 uA, sets the release point under the detector's 2.5 uA
+XMDH det en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the detector high in shutdown
+XMBP boost det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
+XMBN boost det vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
+XMBST vbp boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 50 uA, slow enough for the detector to let go in time
+XMBSTC vbpc boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 14 uA, brings vbpc down with vbp
 
 * SHUTDOWN CLAMPS
 XMOFFN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pulls only a gate node

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module warlet_seq #(
-    parameter int WAKE_CYCLES = 64,   // int_clr held after bias_en rises, past the settling of vbp
+    parameter int WAKE_CYCLES = 20,   // int_clr held after bias_en rises, past the settling of vbp
     parameter int CLEAR_CYCLES = 2,   // int_clr pulse of a clear request
     parameter int WAIT_CYCLES = 8     // int_clr falling to ready rising
 ) (

@@ -3,7 +3,7 @@
 module tb_warlet_seq;
 
   localparam real PERIOD = 125.0;
-  localparam int WAKE = 64;
+  localparam int WAKE = 20;
   localparam int PULSE = 2;
   localparam int WAIT = 8;
   localparam int LATENCY = 3;  // en or clear applied between edges to the first output edge, edges counted
