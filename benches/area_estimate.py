@@ -17,7 +17,7 @@ MIM_MARGIN_UM = 1.2
 RESISTOR_WIDTH_UM = 0.35
 RESISTOR_MARGIN_UM = (4.0, 1.0)
 ROUTING = 2.0
-LEAVES = ("warlet_ota", "warlet_cmfb", "warlet_tg", "warlet_nsw", "warlet_clkgen", "warlet_bias")
+LEAVES = ("warlet_ota1", "warlet_ota2", "warlet_ota3", "warlet_cmfb", "warlet_tg", "warlet_nsw", "warlet_clkgen", "warlet_bias")
 PARAMETER = re.compile(r"\b(w|l|nf)=([\d.]+)")
 
 
@@ -58,7 +58,7 @@ def instances(name, cell):
 
 def main():
     leaf = {name: cell_area(name) for name in LEAVES}
-    counts = {name: sum(instances(f"warlet_int{k}", name) for k in (1, 2, 3)) for name in LEAVES[:4]}
+    counts = {name: sum(instances(f"warlet_int{k}", name) for k in (1, 2, 3)) for name in LEAVES[:6]}
     counts["warlet_clkgen"] = counts["warlet_bias"] = 1
     total = 0.0
     for name in LEAVES:

@@ -244,7 +244,7 @@ def ota_deck(header, netlist):
              "vtarget target 0 0"]
     for k in OTAS:
         lines += ["", f"* OTA {k}",
-                  f"xota{k} vdd 0 in{k}p in{k}n out{k}p out{k}n cmfb{k} vbn vbnc vbp vbpc warlet_ota",
+                  f"xota{k} vdd 0 in{k}p in{k}n out{k}p out{k}n cmfb{k} vbn vbnc vbp vbpc warlet_ota{k}",
                   f"bin{k}p in{k}p 0 v = v(vcmi) + (v(target) - v(out{k}p) + v(out{k}n))/2",
                   f"bin{k}n in{k}n 0 v = v(vcmi) - (v(target) - v(out{k}p) + v(out{k}n))/2",
                   f"bcmfb{k} cmfb{k} 0 v = min(max(v(vbn) + {CM_SERVO:g}*((v(out{k}p) + v(out{k}n))/2 - v(vcm)), 0), vdd)"]
@@ -277,7 +277,7 @@ def load_deck(branches, header, netlist):
         switched = [branch for branch in branches if branch.integrator == k and branch.kind in SWITCHED]
         grounded = [branch for branch in switched if branch.kind in GROUNDED]
         lines += ["", f"* OTA {k}",
-                  f"xota{k} vdd 0 node{k}n node{k}p held held vbn vbn vbnc vbp vbpc warlet_ota"]
+                  f"xota{k} vdd 0 node{k}n node{k}p held held vbn vbn vbnc vbp vbpc warlet_ota{k}"]
         for half in HALVES:
             node, tops = f"node{k}{half}", f"tops{k}{half}"
             sign = "" if half == "p" else " 180"

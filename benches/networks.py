@@ -94,7 +94,7 @@ def network(branches, integrator, phase, settled, ports):
     lines += ["vsupply_on on 0 {vdd}",
               "",
               "* AMPLIFIER UNDER TEST, LOOPS BROKEN AT ITS GATES",
-              "xota vdd 0 gate_n gate_p outp outn cmfb_gate vbn vbnc vbp vbpc warlet_ota",
+              f"xota vdd 0 gate_n gate_p outp outn cmfb_gate vbn vbnc vbp vbpc warlet_ota{integrator}",
               "xcmfb vdd 0 outp outn vcm vbn vbnc vbp vbpc cmfb phi1 phi1b phi2 phi2b warlet_cmfb",
               "vinject_p sum_p gate_p dc 0 ac {dm_p}",
               "vinject_n sum_n gate_n dc 0 ac {dm_n}",

@@ -17,7 +17,7 @@ from spicerun import ROOT, BenchError, environment, main_guard, preamble, run  #
 SHIFT_V = 2e-3
 # The run ends 0.1 us after the record that offset_post reads, as the offset bench's deck does.
 STOP_US = (START_S + COUNT / FS) * 1e6 + 0.1
-OTA_LINE = "xota vdd vss sn sp outp outn cmfb vbn vbnc vbp vbpc warlet_ota"
+OTA_LINE = "xota vdd vss sn sp outp outn cmfb vbn vbnc vbp vbpc warlet_ota1"
 
 
 def shifted_integrator(text, shift):

@@ -96,7 +96,7 @@ def integrator_netlist(branches, integrator):
              f".subckt warlet_int{integrator} {COMMON} {' '.join(local for local, _ in sources)} outp outn sp sn {' '.join(caps)}",
              "",
              "* AMPLIFIER AND COMMON-MODE LOOP",
-             "xota vdd vss sn sp outp outn cmfb vbn vbnc vbp vbpc warlet_ota",
+             f"xota vdd vss sn sp outp outn cmfb vbn vbnc vbp vbpc warlet_ota{integrator}",
              "xcmfb vdd vss outp outn vcm vbn vbnc vbp vbpc cmfb phi1 phi1b phi2 phi2b warlet_cmfb",
              "",
              "* CLEAR",
