@@ -25,14 +25,16 @@ XMONP topn phi2b outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as
 XMFN botn phi2 cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; low-voltage node, NMOS alone
 
 * REFRESH REFERENCE
-* A 1/13 replica of one OTA folding node gives each CMFB its own refresh level, so the refresh charge stays off
-* the shared vbn line. Its diode is the replica of the CM control quarter, so vref is the gate voltage at which
-* that quarter balances the node, and the output common mode sits at vcm without a correction of its own.
-XMRP rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 20 uA, the load's fingers, tail half plus load over 13
-XMRPC vref vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 1/5 of an OTA load cascode
+* A replica of one OTA folding node gives each CMFB its own refresh level, so the refresh charge stays off the
+* shared vbn line. Its diode is the replica of the CM control quarter, so vref is the gate voltage at which that
+* quarter balances the node, and the output common mode sits at vcm without a correction of its own. Every OTA
+* variant runs its sink, load and cascode fingers at the replica's current per finger, so the same replica serves
+* all three variants.
+XMRP rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 20 uA, 2.5 uA a finger as in every OTA load
+XMRPC vref vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 5 uA a finger as in every OTA load cascode
 XMRC vref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; same density as the OTA cascode, so rfold sits at the folding node
-XMRA rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; 1/13 of the vbn part of an OTA sink
-XMRB rfold vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/13 of the cmfb part, diode through the cascode
+XMRA rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; 5 uA a finger as in every OTA sink, vbn part
+XMRB rfold vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the cmfb part at 3:1, diode through the cascode
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 ; 500 fF, dominant pole of the replica and store for the refresh charge
 
 .ends warlet_cmfb
