@@ -7,7 +7,7 @@ GENERATED := model/branches.csv cells/warlet_caps.spice cells/warlet_int1.spice 
 	benches/hd3.tones benches/hd3_stimulus.inc
 
 .PHONY: all build layout check-generated test pytest signoff response crossings spectra yield datasheet clean seq seq-test seq-bench \
-	seq-flow startup
+	seq-flow startup op-table
 
 all: build response
 
@@ -110,6 +110,13 @@ datasheet: build
 	signoff sim benches/datasheet.toml power_split --corner tt -j 1 --out build/datasheet/power_split_tt
 	$(PYTHON) benches/area_estimate.py
 	$(PYTHON) benches/datasheet_figures.py --run $(SIGNOFF_RUN) --name "$(SIGNOFF_RUN_NAME)"
+	$(PYTHON) benches/op_table.py $(SIGNOFF_RUN) --name "$(SIGNOFF_RUN_NAME)"
+
+# The operating-point tables alone, from op runs at tt and ss_cold.
+op-table: build
+	-signoff sim signoff/warlet.toml op --corner tt -j 1 --out build/op/tt
+	-signoff sim signoff/warlet.toml op --corner ss_cold -j 1 --out build/op/ss_cold
+	$(PYTHON) benches/op_table.py build/op/tt build/op/ss_cold --name "$(RUN_NAME)"
 
 # TESTS
 pytest:

@@ -1,8 +1,8 @@
 .subckt warlet_ota2 vdd vss inp inn outp outn cmfb vbn vbnc vbp vbpc
 
 * TAIL
-XMT tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=896 l=2 nf=112 ad=129.9 as=132.2 pd=928.5 ps=945.1 ; 280 uA, 28x the bias reference
-XMTC tail vbpc tailc vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=1 nf=56 ad=48.72 as=50.46 pd=352.2 ps=364.8 ; same density as the top cascodes
+XMT tailc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=704 l=2 nf=88 ad=102.1 as=104.4 pd=729.5 ps=746.1 ; 220 uA, 22x the bias reference
+XMTC tail vbpc tailc vdd sky130_fd_pr__pfet_01v8_lvt w=264 l=1 nf=44 ad=38.28 as=40.02 pd=276.8 ps=289.3 ; same density as the top cascodes
 
 * INPUT PAIR
 XM1 foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 ; deep in weak inversion, 320 um2 for offset and 1/f
@@ -19,14 +19,14 @@ XMSPA foldp vbn vss vss sky130_fd_pr__nfet_01v8 w=90 l=3 nf=30 ad=13.05 as=13.92
 XMSPB foldp cmfb vss vss sky130_fd_pr__nfet_01v8 w=30 l=3 nf=10 ad=4.35 as=5.22 pd=32.9 ps=39.48 ; CM control quarter
 
 * NMOS CASCODES
-XMCN outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; short L keeps the folding pole high
-XMCP outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 ; short L keeps the folding pole high
+XMCN outn vbnc foldn vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; short L keeps the folding pole high
+XMCP outp vbnc foldp vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9 ; short L keeps the folding pole high
 
 * PMOS LOADS
-XMPN srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5 ; 60 uA, long L for offset, vdsat 0.13 V
-XMPP srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5 ; 60 uA, long L for offset, vdsat 0.13 V
-XMQN outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 ; low vdsat cascode
-XMQP outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=1 nf=12 ad=10.44 as=12.18 pd=75.48 ps=88.06 ; low vdsat cascode
+XMPN srcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=2 nf=36 ad=41.76 as=44.08 pd=298.4 ps=315 ; 90 uA, long L for offset, vdsat 0.13 V
+XMPP srcp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=288 l=2 nf=36 ad=41.76 as=44.08 pd=298.4 ps=315 ; 90 uA, long L for offset, vdsat 0.13 V
+XMQN outn vbpc srcn vdd sky130_fd_pr__pfet_01v8_lvt w=108 l=1 nf=18 ad=15.66 as=17.4 pd=113.2 ps=125.8 ; low vdsat cascode
+XMQP outp vbpc srcp vdd sky130_fd_pr__pfet_01v8_lvt w=108 l=1 nf=18 ad=15.66 as=17.4 pd=113.2 ps=125.8 ; low vdsat cascode
 
 * COMPENSATION
 XCC1 outp outn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; about 20 fF, holds OTA 2's hold-phase margin near 70 deg at ff_cold
