@@ -281,8 +281,8 @@ poly resistor with its spacing, doubled for wells and routing. No floorplan of t
    * - capacitor array (866 units and dummies)
      - 76 807 (461.36 x 166.48 um)
      - drawn, ``signoff run`` of signoff/warlet_caps.toml in the CI run of f676f00
-   * - three OTAs
-     - 66 200
+   * - three OTAs (one variant each)
+     - 48 519
      - estimate
    * - three CMFBs
      - 10 943
@@ -300,10 +300,10 @@ poly resistor with its spacing, doubled for wells and routing. No floorplan of t
      - 726 of cells, 80 x 80 um die
      - synthesized by ``make build`` and routed by ``seq_flow`` in the CI run of f676f00
    * - total
-     - about 166 000
+     - about 149 000
      - drawn array plus estimates
 
-The total is about 0.17 mm², above the plan's 0.1 mm². The OTAs take most of the estimate, because their
+The total is about 0.15 mm², above the plan's 0.1 mm². The OTAs take most of the estimate, because their
 input pairs and sinks are sized for offset and flicker noise.
 
 Power
@@ -340,6 +340,55 @@ The figures are from ``make datasheet`` on f676f00 (``signoff sim benches/datash
 tt, schematic transistors with the extracted array). The total equals the
 response bench's 3.05 mW. The sequencer is not in the figure, because it runs
 in Icarus during the start-up bench and has no transistor run with the core.
+
+Operating point
+---------------
+
+Each integrator has an OTA of its own, sized for its loop. The three variants share the finger W/L of every
+device and its current per finger (2.5 uA a tail or load finger, 5 uA a sink finger split 3:1 between its vbn
+and cmfb parts), so they differ only in finger counts, and the CMFB's replica of a folding node gives the
+balance level of every variant. The input pair keeps 64 fingers of 10/0.5 um in all three, for offset and
+flicker noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tail fingers (uA)
+     - Output branch fingers (uA)
+     - Sink fingers a side, vbn + cmfb
+     - Supply current (uA)
+   * - warlet_ota1
+     - 80 (200)
+     - 32 (80)
+     - 27 + 9
+     - 360
+   * - warlet_ota2
+     - 88 (220)
+     - 36 (90)
+     - 30 + 10
+     - 400
+   * - warlet_ota3
+     - 64 (160)
+     - 24 (60)
+     - 21 + 7
+     - 280
+
+As long as an output branch carries no more than half the tail, the differential slew rate of a folded
+cascode depends only on its supply current, while the tail alone sets gm and the output branch sets how far
+the common mode moves during a slew. We therefore chose the split of each variant from the step residual of
+the settling bench (see the design failures note, section "Switches and amplifiers").
+
+The op bench (``benches/op.py``) solves the operating point of each OTA in both of its phase networks, with
+its outputs, summing nodes and CMFB node at the levels that a clocked run of the whole filter left. It finds
+each device by its drain, gate and source nets, so the names in a drawn cell's extraction do not matter, and
+prints its drain current and Vds - Vdsat, the input pair's gm/Id and the unity crossing of the differential
+loop gain, which is beta times GBW for these one-pole loops. It also prints the bias cell's cascode level
+shift, V(vbnc) - V(vbn), with the current through it and their ratio. The tables below are written by
+``benches/op_table.py`` (``make op-table``, or ``make datasheet`` from a whole run). Drain currents are on
+phi2, and each margin is the smaller of the two phases.
+
+.. include:: op_table.rst
 
 Plots
 -----

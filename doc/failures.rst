@@ -91,6 +91,53 @@ Switches and amplifiers
   fingers (see CI wall time below) the gaps read 1.60 and 1.62 ns and the leads 1.06 to 1.95 ns
   (``make crossings`` on 673ee0a).
 
+- **Supply power, attempt 1.** One OTA cell, sized for the hardest of the three loops, drew 520 uA in each
+  integrator, and the whole filter took 3.05 mW at tt against the project's own 2.2 mW (CI run of f676f00).
+  Fix tried: one variant per integrator at the same finger W/L and current per finger, with output branches
+  of 60 uA and tails of 240, 280 and 160 uA (commit e2f23dc). The filter took 2.117 mW with a gain of
+  -0.050 dB, 0.105 dB of ripple and 46.6 and 40.9 dB of attenuation at tt (``response``), HD3 read -66.3 dBc
+  at ss_cold (``hd3``) and the noise 94.4 and 102.9 uVrms at tt and ss_hot (``noise``), all on schematic
+  transistors with the extracted array. The step residual at 54 ns rose to 2.33, 3.57 and 1.12 % at tt and
+  6.22, 8.95 and 3.46 % at ss_hot (``settling``), from 0.159, 0.233 and 0.0086 % at tt. The full-scale step
+  slews for most of its rise (29.7, 36.7 and 24.5 ns from 10 to 90 % at tt), and with an output branch of a
+  quarter of the tail the rising output slews on 60 uA while the falling one has 120 uA, which throws the
+  common mode down until the CMFB brings it back.
+- **Supply power, attempt 2.** While an output branch carries no more than half the tail, the differential
+  slew rate depends only on the supply current, so the split between tail and output branches was searched
+  at each variant's supply current (``settling`` at tt, extracted array, scratch copies of the cells on
+  d66c1ba). Residuals at 54 ns:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Tail + output branch fingers
+       - OTA 1 (360 uA)
+       - OTA 2 (400 uA)
+       - OTA 3 (280 uA)
+     * - output branch of 24 fingers
+       - 2.33 %
+       - 3.57 %
+       - 1.12 %
+     * - 28 fingers
+       - 1.59 %
+       -
+       - 1.32 %
+     * - 32 fingers
+       - 1.43 %
+       - 1.22 %
+       - 2.92 %
+     * - 36 fingers
+       -
+       - 1.07 %
+       -
+     * - 40 fingers
+       - 3.09 %
+       - 1.36 %
+       - 17.7 %
+
+  Fix: OTA 1 on 80 tail and 32 output branch fingers, OTA 2 on 88 and 36, OTA 3 unchanged on 64 and 24
+  (commit 1d001a9), at the same 2.117 mW. RESULTS_ATTEMPT_2
+
 Capacitor array
 ---------------
 
