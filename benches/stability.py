@@ -71,7 +71,7 @@ def loop_deck(branches, header, netlist, k, phase, settled, ports):
         for key, names in sources.items():
             for name in names:
                 control.append(f"alter @{name[0]}.{x}.{name}[acmag] = {1 if key == run_key else 0}")
-        control += ["ac dec 40 10k 3g", f"let loop = {expressions[run_key]}",
+        control += ["ac dec 40 100 3g", f"let loop = {expressions[run_key]}",
                     f"wrdata loop{k}{phase}_{run_key[0]}_{run_key[1]}.dat loop"]
     control.append(".endc")
     text = "\n".join(lines + control)

@@ -275,6 +275,14 @@ Benches
   their nominal levels during the operating point. A start from zero supply (the start-up bench) never
   reaches the false state (but see the start-up entry above).
 
+- **A slow common-mode pole read as a broken loop.** With the OTA variants (commit 1d001a9) the stability
+  bench printed a zero common-mode margin for OTA 3 on phi1 at ss_hot. Its loop gain read 51.5 dB at -49
+  degrees at 10 kHz, the first point of the sweep, which the bench takes as a loop that is not negative
+  feedback. Cause: with 60 uA output branches and the ADC's 2 pF on phi1 the common-mode output resistance
+  puts the loop's dominant pole near 9 kHz, so 10 kHz is no longer the loop's DC. Fix: the sweep starts at
+  100 Hz. The loop then reads 55.1 dB at 100 Hz and a margin of 90.4 degrees at ss_hot, and the sense pair
+  fault (``stability`` at tt on a patched copy) still prints a zero margin for every CMFB.
+
 Model and sequencer
 -------------------
 
