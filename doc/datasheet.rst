@@ -258,8 +258,8 @@ run that its first line names.
 
 .. include:: datasheet_table.rst
 
-The step residuals at 54 ns (rows settle_ota1 to settle_ota3) are unmet at the slow corners after three
-recorded attempts. Their effect on the response is inside every response row, and the model carries it
+The step residuals at 54 ns (rows settle_ota1 to settle_ota3) are unmet at every corner, because the OTAs
+run on the project's 2.2 mW budget (see the design failures note). Their effect on the response is inside every response row, and the model carries it
 through its measured time constants. The HD3 stretch goal is missed at ss_cold. The noise row is an estimate
 from .noise runs of each OTA in its phase networks plus the computed kT/C of every switched branch, because
 ngspice has no periodic noise analysis. The model's long record (``make spectra`` on d6cc1e3, in the model

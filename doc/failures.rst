@@ -136,7 +136,16 @@ Switches and amplifiers
        - 17.7 %
 
   Fix: OTA 1 on 80 tail and 32 output branch fingers, OTA 2 on 88 and 36, OTA 3 unchanged on 64 and 24
-  (commit 1d001a9), at the same 2.117 mW. RESULTS_ATTEMPT_2
+  (commit 1d001a9). The filter takes 2.117 mW at tt, with a gain of -0.051 dB, 0.109 dB of ripple and 46.8
+  and 40.8 dB of attenuation, and -0.087 dB, 0.118 dB, 47.5 and 40.7 dB at ss_hot (``response``). HD3 reads
+  -65.3 dBc at ss_cold (``hd3``), the noise 98.0 and 106.7 uVrms at tt and ss_hot (``noise``), the worst
+  differential margin 79.8 degrees and the worst common-mode margin 80.4 degrees over the four corners
+  (``stability``, sweep from 100 Hz, see "A slow common-mode pole read as a broken loop" under Benches), the
+  model 0.038 dB from the transistors at tt (``model_agree``) and the start-up 6.58 us at tt (``startup``),
+  all on schematic transistors with the extracted array. The step residuals read 1.43, 1.07 and 1.12 % at tt,
+  3.78, 2.85 and 3.46 % at ss_hot, 2.27, 1.49 and 2.23 % at ss_cold and 0.34, 0.25 and 0.22 % at ff_cold
+  (``settling``), so the settling rows miss at every corner. Every response row holds, and the
+  rows stay in the pending list, because more current would pass the 2.2 mW budget.
 
 Capacitor array
 ---------------
