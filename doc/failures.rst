@@ -139,7 +139,7 @@ Switches and amplifiers
   (commit 1d001a9). The filter takes 2.117 mW at tt, with a gain of -0.051 dB, 0.109 dB of ripple and 46.8
   and 40.8 dB of attenuation, and -0.087 dB, 0.118 dB, 47.5 and 40.7 dB at ss_hot (``response``). HD3 reads
   -65.3 dBc at ss_cold (``hd3``), the noise 98.0 and 106.7 uVrms at tt and ss_hot (``noise``), the worst
-  differential margin 79.8 degrees and the worst common-mode margin 80.4 degrees over the four corners
+  differential margin 79.8 degrees and the worst common-mode margin 81.1 degrees over the four corners
   (``stability``, sweep from 100 Hz, see "A slow common-mode pole read as a broken loop" under Benches), the
   model 0.038 dB from the transistors at tt (``model_agree``) and the start-up 6.58 us at tt (``startup``),
   all on schematic transistors with the extracted array. The step residuals read 1.43, 1.07 and 1.12 % at tt,
