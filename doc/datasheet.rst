@@ -320,25 +320,26 @@ switches' bulk leakage.
    * - Block
      - Power at tt (uW)
    * - integrator 1
-     - 972
+     - 685
    * - integrator 2
-     - 972
+     - 756
    * - integrator 3
-     - 972
+     - 540
    * - bias and vcmi divider
      - 73
    * - clock generator
      - 35
    * - core
-     - 3024
+     - 2089
    * - bench ADC load and its drivers
      - 30
    * - total
-     - 3054
+     - 2119
 
-The figures are from ``make datasheet`` on f676f00 (``signoff sim benches/datasheet.toml power_split`` at
-tt, schematic transistors with the extracted array). The total equals the
-response bench's 3.05 mW. The sequencer is not in the figure, because it runs
+The figures are from ``signoff sim benches/datasheet.toml power_split`` at tt on commit db27b3f (schematic
+transistors with the extracted array). The total is within 2 uW of the response bench's 2.117 mW. The
+integrators differ by their OTA variants (360, 400 and 280 uA), each with its CMFB's 20 uA replica. The
+sequencer is not in the figure, because it runs
 in Icarus during the start-up bench and has no transistor run with the core.
 
 Operating point
@@ -389,6 +390,11 @@ shift, V(vbnc) - V(vbn), with the current through it and their ratio. The tables
 phi2, and each margin is the smaller of the two phases.
 
 .. include:: op_table.rst
+
+The level shift reads 361.9 mV over 36.2 kOhm at ss_hot as at ss_cold (``op`` on 1d001a9), because the
+kit's xhigh_po model has no temperature coefficient in ngspice. The folding sinks keep 104 to 180 mV of
+Vds - Vdsat over the four corners. The thinnest margin of any OTA device is 87.6 mV, on a tail at ss_cold,
+and the PMOS loads come next with 88.7 mV at ff_cold.
 
 Plots
 -----
