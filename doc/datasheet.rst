@@ -393,8 +393,8 @@ phi2, and each margin is the smaller of the two phases.
 
 The level shift reads 361.9 mV over 36.2 kOhm at ss_hot as at ss_cold (``op`` on 1d001a9), because the
 kit's xhigh_po model has no temperature coefficient in ngspice. The folding sinks keep 104 to 180 mV of
-Vds - Vdsat over the four corners. The thinnest margin of any OTA device is 87.6 mV, on a tail at ss_cold,
-and the PMOS loads come next with 88.7 mV at ff_cold.
+Vds - Vdsat over the four corners. The thinnest margin of any OTA device is 87.6 mV, on the tails at
+ss_cold, and the PMOS loads are the thinnest at the other corners (88.7 mV at ff_cold).
 
 Plots
 -----
