@@ -136,16 +136,21 @@ Switches and amplifiers
        - 17.7 %
 
   Fix: OTA 1 on 80 tail and 32 output branch fingers, OTA 2 on 88 and 36, OTA 3 unchanged on 64 and 24
-  (commit 1d001a9). The filter takes 2.117 mW at tt, with a gain of -0.051 dB, 0.109 dB of ripple and 46.8
-  and 40.8 dB of attenuation, and -0.087 dB, 0.118 dB, 47.5 and 40.7 dB at ss_hot (``response``). HD3 reads
-  -65.3 dBc at ss_cold (``hd3``), the noise 98.0 and 106.7 uVrms at tt and ss_hot (``noise``), the worst
-  differential margin 79.8 degrees and the worst common-mode margin 81.1 degrees over the four corners
-  (``stability``, sweep from 100 Hz, see "A slow common-mode pole read as a broken loop" under Benches), the
-  model 0.038 dB from the transistors at tt (``model_agree``) and the start-up 6.58 us at tt (``startup``),
-  all on schematic transistors with the extracted array. The step residuals read 1.43, 1.07 and 1.12 % at tt,
-  3.78, 2.85 and 3.46 % at ss_hot, 2.27, 1.49 and 2.23 % at ss_cold and 0.34, 0.25 and 0.22 % at ff_cold
-  (``settling``), so the settling rows miss at every corner. Every response row holds, and the
-  rows stay in the pending list, because more current would pass the 2.2 mW budget.
+  (commit 1d001a9). With these cells (``signoff sim`` runs on 1d001a9 and the commits after it, schematic
+  transistors with the extracted array) the filter takes 2.117 mW at tt. The gain at 100 kHz reads -0.051,
+  -0.087, -0.091 and -0.036 dB at tt, ss_hot, ss_cold and ff_cold, the ripple 0.109, 0.118, 0.123 and
+  0.103 dB, and the attenuation at least 46.6 dB at 1.4 MHz and 40.7 dB at 2.5 MHz (``response``). HD3 reads
+  -80.2, -76.8, -65.3 and -79.4 dBc (``hd3``), against -91.5, -90.6, -68.3 and -79.9 dBc with the single
+  cell. The noise reads 98.0 and 106.7 uVrms at tt and ss_hot (``noise``), the output offset sigma 2.20 mV
+  over 25 samples (``offset``), the model's gain sigma 0.0018 dB (``model_mc``), OTA 1's offset gain 1.004
+  (``offset_shift``), the model 0.038 dB from the transistors at tt (``model_agree``) and the start-up 6.58,
+  6.70 and 7.08 us at tt, ss_hot and ss_cold (``startup``). The worst differential margin is 79.8 degrees and
+  the worst common-mode margin 81.1 degrees over the four corners (``stability``, sweep from 100 Hz, see "A
+  slow common-mode pole read as a broken loop" under Benches). The cascode fault on a patched copy still
+  fails ``gain_sigma`` with 1.34 dB. The step residuals read 1.43, 1.07 and 1.12 % at tt, 3.78, 2.85 and
+  3.46 % at ss_hot, 2.27, 1.49 and 2.23 % at ss_cold and 0.34, 0.25 and 0.22 % at ff_cold (``settling``), so
+  the settling rows miss at every corner. Every locked row holds, and the settling rows stay in the pending
+  list, because more current would pass the 2.2 mW budget.
 
 Capacitor array
 ---------------
