@@ -259,7 +259,7 @@ run that its first line names.
 .. include:: datasheet_table.rst
 
 The step residuals at 54 ns (rows settle_ota1 to settle_ota3) are unmet at every corner, because the OTAs
-run on the project's 2.2 mW budget (see the design failures note). Their effect on the response is inside every response row, and the model carries it
+run on the project's 2.2 mW budget (Design failures, section "Switches and amplifiers"). Their effect on the response is inside every response row, and the model carries it
 through its measured time constants. The HD3 stretch goal is missed at ss_cold. The noise row is an estimate
 from .noise runs of each OTA in its phase networks plus the computed kT/C of every switched branch, because
 ngspice has no periodic noise analysis. The model's long record (``make spectra`` on d6cc1e3, in the model
@@ -378,12 +378,12 @@ flicker noise.
 As long as an output branch carries no more than half the tail, the differential slew rate of a folded
 cascode depends only on its supply current, while the tail alone sets gm and the output branch sets how far
 the common mode moves during a slew. We therefore chose the split of each variant from the step residual of
-the settling bench (see the design failures note, section "Switches and amplifiers").
+the settling bench (Design failures, section "Switches and amplifiers", "Supply power, attempt 2").
 
 The op bench (``benches/op.py``) solves the operating point of each OTA in both of its phase networks, with
 its outputs, summing nodes and CMFB node at the levels that a clocked run of the whole filter left. It finds
-each device by its drain, gate and source nets, so the names in a drawn cell's extraction do not matter, and
-prints its drain current and Vds - Vdsat, the input pair's gm/Id and the unity crossing of the differential
+each device by its drain, gate and source nets, not by its instance name, which a drawn cell's extraction
+renumbers (the internal nets must keep their labels). It prints its drain current and Vds - Vdsat, the input pair's gm/Id and the unity crossing of the differential
 loop gain, which is beta times GBW for these one-pole loops. It also prints the bias cell's cascode level
 shift, V(vbnc) - V(vbn), with the current through it and their ratio. The tables below are written by
 ``benches/op_table.py`` (``make op-table``, or ``make datasheet`` from a whole run). Drain currents are on
