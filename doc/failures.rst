@@ -143,14 +143,15 @@ Switches and amplifiers
   -80.2, -76.8, -65.3 and -79.4 dBc (``hd3``), against -91.5, -90.6, -68.3 and -79.9 dBc with the single
   cell. The noise reads 98.0 and 106.7 uVrms at tt and ss_hot (``noise``), the output offset sigma 2.20 mV
   over 25 samples (``offset``), the model's gain sigma 0.0018 dB (``model_mc``), OTA 1's offset gain 1.004
-  (``offset_shift``), the model 0.038 dB from the transistors at tt (``model_agree``) and the start-up 6.58,
-  6.70 and 7.08 us at tt, ss_hot and ss_cold (``startup``). The worst differential margin is 79.8 degrees and
+  (``offset_shift``), the model 0.038, 0.0007, 0.0062 and 0.053 dB from the transistors (``model_agree``) and the
+  start-up 6.58, 6.70, 7.08 and 6.58 us (``startup``), each at tt, ss_hot, ss_cold and ff_cold. The worst differential margin is 79.8 degrees and
   the worst common-mode margin 81.1 degrees over the four corners (``stability``, sweep from 100 Hz, see "A
   slow common-mode pole read as a broken loop" under Benches). The cascode fault on a patched copy still
   fails ``gain_sigma`` with 1.34 dB. The step residuals read 1.43, 1.07 and 1.12 % at tt, 3.78, 2.85 and
   3.46 % at ss_hot, 2.27, 1.49 and 2.23 % at ss_cold and 0.34, 0.25 and 0.22 % at ff_cold (``settling``), so
-  the settling rows miss at every corner. Every locked row holds, and the settling rows stay in the pending
-  list, because more current would pass the 2.2 mW budget.
+  the settling rows miss at every corner. Every locked row holds except the HD3 stretch goal at ss_cold, as
+  before (the switch and sequencer rows, which the OTAs do not touch, were not rerun). The settling rows stay
+  in the pending list, because more current would pass the 2.2 mW budget.
 
 Capacitor array
 ---------------
