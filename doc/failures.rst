@@ -163,6 +163,67 @@ Switches and amplifiers
   e1019a7), and the gate's worst switch_ron figure is 453 Ohm, at ss_cold. Both sizes cost HD3 at tt and
   ss_hot against the first gate (-91.5 and -90.6 dBc), which was not traced. The copy at tt read 3.053 mW of
   supply power with the first gate and 3.089 mW with the 30/35 um gate.
+- **Supply power, attempt 1.** One OTA cell, sized for the hardest of the three loops, drew 520 uA in each
+  integrator, and the whole filter took 3.05 mW at tt against the project's own 2.2 mW (CI run of f676f00).
+  Fix tried: one variant per integrator at the same finger W/L and current per finger, with output branches
+  of 60 uA and tails of 240, 280 and 160 uA (commit e2f23dc). The filter took 2.117 mW with a gain of
+  -0.050 dB, 0.105 dB of ripple and 46.6 and 40.9 dB of attenuation at tt (``response``), HD3 read -66.3 dBc
+  at ss_cold (``hd3``) and the noise 94.4 and 102.9 uVrms at tt and ss_hot (``noise``), all on schematic
+  transistors with the extracted array. The step residual at 54 ns rose to 2.33, 3.57 and 1.12 % at tt and
+  6.22, 8.95 and 3.46 % at ss_hot (``settling``), from 0.159, 0.233 and 0.0086 % at tt. The full-scale step
+  slews for most of its rise (29.7, 36.7 and 24.5 ns from 10 to 90 % at tt), and with an output branch of a
+  quarter of the tail the rising output slews on 60 uA while the falling one has 120 uA, which throws the
+  common mode down until the CMFB brings it back.
+- **Supply power, attempt 2.** While an output branch carries no more than half the tail, the differential
+  slew rate depends only on the supply current, so the split between tail and output branches was searched
+  at each variant's supply current (``settling`` at tt, extracted array, scratch copies of the cells on
+  d66c1ba). Residuals at 54 ns:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Tail + output branch fingers
+       - OTA 1 (360 uA)
+       - OTA 2 (400 uA)
+       - OTA 3 (280 uA)
+     * - output branch of 24 fingers
+       - 2.33 %
+       - 3.57 %
+       - 1.12 %
+     * - 28 fingers
+       - 1.59 %
+       -
+       - 1.32 %
+     * - 32 fingers
+       - 1.43 %
+       - 1.22 %
+       - 2.92 %
+     * - 36 fingers
+       -
+       - 1.07 %
+       -
+     * - 40 fingers
+       - 3.09 %
+       - 1.36 %
+       - 17.7 %
+
+  Fix: OTA 1 on 80 tail and 32 output branch fingers, OTA 2 on 88 and 36, OTA 3 unchanged on 64 and 24
+  (commit 1d001a9). With these cells (``signoff sim`` runs on 1d001a9 and the commits after it, schematic
+  transistors with the extracted array) the filter takes 2.117 mW at tt. The gain at 100 kHz reads -0.051,
+  -0.087, -0.091 and -0.036 dB at tt, ss_hot, ss_cold and ff_cold, the ripple 0.109, 0.118, 0.123 and
+  0.103 dB, and the attenuation at least 46.6 dB at 1.4 MHz and 40.7 dB at 2.5 MHz (``response``). HD3 reads
+  -80.2, -76.8, -65.3 and -79.4 dBc (``hd3``), against -91.5, -90.6, -68.3 and -79.9 dBc with the single
+  cell. The noise reads 98.0 and 106.7 uVrms at tt and ss_hot (``noise``), the output offset sigma 2.20 mV
+  over 25 samples (``offset``), the model's gain sigma 0.0018 dB (``model_mc``), OTA 1's offset gain 1.004
+  (``offset_shift``), the model 0.038, 0.0007, 0.0062 and 0.053 dB from the transistors (``model_agree``) and the
+  start-up 6.58, 6.70, 7.08 and 6.58 us (``startup``), each at tt, ss_hot, ss_cold and ff_cold. The worst differential margin is 79.8 degrees and
+  the worst common-mode margin 81.1 degrees over the four corners (``stability``, sweep from 100 Hz, see "A
+  slow common-mode pole read as a broken loop" under Benches). The cascode fault on a patched copy still
+  fails ``gain_sigma`` with 1.34 dB. The step residuals read 1.43, 1.07 and 1.12 % at tt, 3.78, 2.85 and
+  3.46 % at ss_hot, 2.27, 1.49 and 2.23 % at ss_cold and 0.34, 0.25 and 0.22 % at ff_cold (``settling``), so
+  the settling rows miss at every corner. Every locked row holds except the HD3 stretch goal at ss_cold, as
+  before (the switch and sequencer rows, which the OTAs do not touch, were not rerun). The settling rows stay
+  in the pending list, because more current would pass the 2.2 mW budget.
 
 Capacitor array
 ---------------
@@ -300,6 +361,14 @@ Benches
   0.35 um resistor, which makes that false solution consistent. Fix: the benches hold the divider nodes at
   their nominal levels during the operating point. A start from zero supply (the start-up bench) never
   reaches the false state (but see the start-up entry above).
+
+- **A slow common-mode pole read as a broken loop.** With the OTA variants (commit 1d001a9) the stability
+  bench printed a zero common-mode margin for OTA 3 on phi1 at ss_hot. Its loop gain read 51.5 dB at -49
+  degrees at 10 kHz, the first point of the sweep, which the bench takes as a loop that is not negative
+  feedback. Cause: with 60 uA output branches and the ADC's 2 pF on phi1 the common-mode output resistance
+  puts the loop's dominant pole near 9 kHz, so 10 kHz is no longer the loop's DC. Fix: the sweep starts at
+  100 Hz. The loop then reads 55.1 dB at 100 Hz and a margin of 90.4 degrees at ss_hot, and the sense pair
+  fault (``stability`` at tt on a patched copy) still prints a zero margin for every CMFB.
 
 Model and sequencer
 -------------------
