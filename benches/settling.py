@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.coefficients import read_table  # noqa: E402
 from array_loads import loads  # noqa: E402
+from loop_speed import loop_speeds  # noqa: E402
 from networks import CM_LIMIT_V, HALVES, OPTIONS, array_ports, direct_op, network, nodesets  # noqa: E402
 from spicerun import ROOT, BenchError, environment, main_guard, preamble, run, settle  # noqa: E402
 
@@ -137,6 +138,11 @@ def main():
         worst[k] = max(residual, worst.get(k, 0.0))
     for k in sorted(worst):
         print(f"settle_ota{k}_pct = {worst[k]:.4g}")
+
+    # LOOP SPEED BESIDE THE RESIDUALS
+    speeds, _ = loop_speeds(folder, header, netlist, branches, ports, settled)
+    for (k, phase), speed in sorted(speeds.items()):
+        print(f"beta_gbw_ota{k}_ph{phase}_mhz = {speed * 1e-6:.4g}")
 
     # EXTRACTED LOADS
     wires = loads(netlist.read_text(), branches)

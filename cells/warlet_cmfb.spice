@@ -3,8 +3,8 @@
 * SENSE CAPACITORS
 * The sink gates on cmfb take a different charge in each phase, which shifts the output common mode by roughly
 * Cgate/(2 Csense) times the change. The pair is therefore sized against the gate load and scales with it.
-XCSP outp cmfb sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 ; 750 fF against 1.3 pF of sink gate
-XCSN outn cmfb sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 ; 750 fF against 1.3 pF of sink gate
+XCSP outp cmfb sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 ; 750 fF against 0.7 to 1.0 pF of sink gate
+XCSN outn cmfb sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4 ; 750 fF against 0.7 to 1.0 pF of sink gate
 
 * REFRESH, OUTP SIDE
 XCRP topp botp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 ; 250 fF, same refresh rate as before against the smaller gate load
@@ -34,12 +34,14 @@ XMCLR cmfb clr vref vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0
 * shared vbn line. Its diode is the replica of the CM control quarter, so vref is the gate voltage at which that
 * quarter balances the node, and the output common mode sits at vcm without a correction of its own. Every OTA
 * variant runs its sink, load and cascode fingers at the replica's current per finger, so the same replica serves
-* all three variants.
+* all three variants. Only the density sets vref, so the diode takes three of the four sink fingers. While vbp
+* is still high at wake-up the vbn finger pulls vref to ground, and the diode's 15 uA then lifts it and the
+* clamped cmfb node back within about 0.2 us.
 XMRP rsrc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 20 uA, 2.5 uA a finger as in every OTA load
 XMRPC vref vbpc rsrc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 5 uA a finger as in every OTA load cascode
 XMRC vref vbnc rfold vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; same density as the OTA cascode, so rfold sits at the folding node
-XMRA rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; 5 uA a finger as in every OTA sink, vbn part
-XMRB rfold vref vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the cmfb part at 3:1, diode through the cascode
+XMRA rfold vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 5 uA a finger as in every OTA sink, vbn part
+XMRB rfold vref vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; the rest at the same density, diode through the cascode
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9 ; 500 fF, dominant pole of the replica and store for the refresh charge
 
 .ends warlet_cmfb
