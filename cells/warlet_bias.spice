@@ -43,10 +43,10 @@ XMOFFPC vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 
 * INPUT COMMON MODE
 XMCMS cmtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; switch, well under 1% of the divider
-XRC1 cmtop cm1 vss sky130_fd_pr__res_high_po_0p35 l=21 ; matched unit, about 20 uA total
-XRC2 cm1 cm2 vss sky130_fd_pr__res_high_po_0p35 l=21 ; matched unit, about 20 uA total
-XRC3 cm2 vcmi vss sky130_fd_pr__res_high_po_0p35 l=21 ; matched unit, about 20 uA total
-XRC4 vcmi vss vss sky130_fd_pr__res_high_po_0p35 l=21 ; matched unit, quarter tap
+XRC1 cmtop cm1 vss sky130_fd_pr__res_high_po_0p35 l=42 ; matched unit, about 10 uA total
+XRC2 cm1 cm2 vss sky130_fd_pr__res_high_po_0p35 l=42 ; matched unit, about 10 uA total
+XRC3 cm2 vcmi vss sky130_fd_pr__res_high_po_0p35 l=42 ; matched unit, about 10 uA total
+XRC4 vcmi vss vss sky130_fd_pr__res_high_po_0p35 l=42 ; matched unit, quarter tap
 
 * DECOUPLING
 XCN vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF against gate kickback

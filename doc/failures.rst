@@ -77,6 +77,27 @@ Switches and amplifiers
   and ready within 6 us need vbp brought down faster inside the bias cell. In a scratch copy of the start-up
   deck at tt with the bias cell's PMOS reference leg at four times its width and current, vbp settled about
   2 us after bias_en instead of about 6 us, but the rows were not run with it.
+- **Start-up within 4 us, attempts 1 to 4.** The rows ``startup_fast`` (4 us) and ``ready_time`` (6 us) need
+  the bias settled about 2 us after bias_en. Scratch copies of the start-up deck with the bias cell edited,
+  each run to 6 us, gave these results (schematic transistors with the extracted array, commits 46137fa to
+  ea80ba0, OTA of 2beaada unless said).
+
+  - Attempt 1: a detector on vbp (one finger of the reference PMOS against a 1 uA sink) turns on a boost
+    NMOS of W/L 1/1 until vbp is about 60 mV above its level. vbp fell in 0.25 us but overshot 24 mV under
+    its level, and the slow recovery moved vref by 23 mV after the release at 3.4 us, which threw the common
+    modes 34 mV under vcm. ``startup`` at tt read settle 4.45 us with a 16-cycle wake-up.
+  - Attempt 2: a boost of W/L 1/4 on vbp and 1/16 on vbpc. No overshoot, but vbp then approached its level
+    with the 10 uA leg's time constant and was still 17 mV above it at the release.
+  - Attempt 3: the reference legs at 30 uA (vbp) and 20 uA (vbpc) at their former current densities, with
+    the boost of attempt 2. vbp and vbpc settled by 3.0 us at tt, and ``startup`` read 3.45 us at tt with a
+    20-cycle wake-up but 4.95 us at ss_cold. Cause at ss_cold: while vbp is still high the vbn fingers of
+    each CMFB replica pull vref to ground, and its single diode finger lifted vref and the clamped cmfb node
+    back at only 5 uA. Meanwhile the OTAs drove their clamped outputs 600 mV above vcm, and the integrating
+    capacitors pumped that charge into vcmi, which decayed over about 1 us through its divider.
+  - Attempt 4 (kept): the replica keeps its current density with three of its four sink fingers in the
+    diode, so vref returns at 15 uA. The common modes stay within 7 mV of vcm after 2.75 us at ss_cold
+    under the clamps and through the release. ``startup`` read settle 2.33, 2.58, 2.70 and 2.20 us and
+    ready 4.76 us at tt, ss_hot, ss_cold and ff_cold, with the OTA variants (``signoff sim`` on the cells of deaf0e1).
 
 - **Step residual at 54 ns, attempt 1.** The rows ``settle_ota1`` to ``settle_ota3`` (0.05 %) read 1.01,
   1.02 and 0.23 % at tt and 3.12, 2.91 and 1.18 % at ss_hot (CI run of 2e50018). Cause: 3.4 pF of sink gate
@@ -250,6 +271,16 @@ Capacitor array
   The residuals fell to 0.157, 0.232 and 0.0084 %, so OTAs 1 and 2 still miss 0.05 % on this array. The
   differential error now reads at most 0.0002 %, and one half alone reads up to 0.35 % (``caps_ratio``,
   ff_cold).
+- **Summing-node tracks cut short, again.** To take load off the summing nodes, the tops were stopped at
+  their lowest unit and the vss strip between the two halves' tops removed. The wiring on integrator 1's
+  summing-node nets fell from 827 to 589 fF a side (448 to 260 fF to vss, 320 to 256 fF to bottoms, 58 to
+  72 fF to the other half), summed from the extraction of ``signoff run signoff/warlet_caps.toml`` on
+  2beaada with the change. The ratio row failed again, 0.21 % at tt and 0.25 % at ff_cold against 0.05 %
+  (c2p_13 -0.21 %, c2p_31 -0.18 %, ci2_1 +0.10 %), because a full-height top couples equally to the p and n
+  bottoms it crosses, which cancels in the differential ratio, and a short one does not. The strip's removal
+  alone passed the ratio row but moved 117 fF from vss to the other half, which a differential step sees
+  twice, so the load a differential step sees rose from 564 to 581 fF. Neither change was kept. The settling
+  bench now prints each integrator's extracted wiring load on its summing nodes and outputs.
 
 Benches
 -------
