@@ -42,7 +42,7 @@ rsourcen inn_source inn 1k
 xdut vdd 0 ibias vcm clk bias_en clr inp inn outp outn smp warlet_core
 xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 
-.tran 2.5n 23.1u
+.tran 2.5n 18.4u
 
 .control
 save v(smp) v(vcm) v(ready_level) v(int_clr_level) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn)

@@ -16,7 +16,7 @@ BAND_V = 0.020
 LEVEL = 0.5  # threshold of the bridge's 0 to 1 ready output
 TONE_HZ = 100e3
 TONE_V = 0.2
-TONE_START_S = 13e-6
+TONE_START_S = 8.3e-6
 TONE_COUNT = 80
 COLUMNS = ("smp", "cm1", "cm2", "cm3", "vout", "vcm", "ready", "int_clr")
 
