@@ -23,7 +23,7 @@ vcore_enable core_en 0 {vdd}
 * The second request comes while the wait after the first one is still running.
 vreset rst_n 0 pwl(0 0 50n 0 60n {vdd})
 venable en 0 pwl(0 0 100n 0 110n {vdd})
-vclearrequest clear 0 pwl(0 0 23u 0 23.01u {vdd} 23.25u {vdd} 23.26u 0 23.75u 0 23.76u {vdd} 24u {vdd} 24.01u 0)
+vclearrequest clear 0 pwl(0 0 17.5u 0 17.51u {vdd} 17.75u {vdd} 17.76u 0 18.25u 0 18.26u {vdd} 18.5u {vdd} 18.51u 0)
 asequencer_in [clk rst_n en clear] [clk_d rst_n_d en_d clear_d] sequencer_in
 .model sequencer_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 asequencer [clk_d rst_n_d en_d clear_d] [bias_en_d int_clr_d ready_d] sequencer
@@ -48,9 +48,9 @@ xadc vdd 0 vcm smp outp outn adcp adcn adc_load
 .ic v(xdut.v1p)={vdd/2} v(xdut.v1n)={vdd/2} v(xdut.v2p)={vdd/2} v(xdut.v2n)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 .nodeset v(xdut.vbn)=0.745 v(xdut.vbnc)=1.06 v(xdut.vbp)={vdd-1.15} v(xdut.vbpc)={vdd-0.92}
 
-* One tone period is read from 12.9 us, before the first request, and one from 28.8 us, each 4.5 us after
+* One tone period is read from 7.4 us, before the first request, and one from 23.3 us, each 4.5 us after
 * int_clr falls, where the tone's gain has settled to within 0.01 dB.
-.tran 2.5n 38.9u
+.tran 2.5n 33.4u
 
 .control
 save v(smp) v(clear) v(int_clr_level) v(ready_level) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn) v(vcm) i(vreference)

@@ -19,8 +19,8 @@ CURRENT_FROM_S = 4e-6  # the .ic release at t = 0 settles during the first micro
 COLUMNS = ("smp", "request", "int_clr", "ready", "cm1", "cm2", "cm3", "vcm", "vout", "vcm_current")
 
 # RECORD TIMING, SET BY benches/clear.sp
-BEFORE_START_S = 12.9e-6
-AFTER_START_S = 28.8e-6
+BEFORE_START_S = 7.4e-6
+AFTER_START_S = 23.3e-6
 
 
 def rising(time, values, threshold):

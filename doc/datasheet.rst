@@ -224,13 +224,13 @@ and the two-flop synchronizer puts each change at the third edge.
      - low at once
    * - en rises
      - rises at edge 3
-     - stays high 64 cycles (8 us) after bias_en rises
+     - stays high 20 cycles (2.5 us) after bias_en rises
      - rises 8 cycles (1 us) after int_clr falls
    * - clear rises while waiting or ready
      - stays high
      - high for 2 cycles from edge 3
      - low from edge 3, high again 8 cycles after int_clr falls
-   * - clear rises during the 64-cycle wake-up
+   * - clear rises during the 20-cycle wake-up
      - stays high
      - unchanged, the request is absorbed
      - unchanged
@@ -246,14 +246,14 @@ and the two-flop synchronizer puts each change at the third edge.
 While int_clr is high, the clear switches hold every summing node at vcmi and every OTA output at vcm, and
 each CMFB holds its cmfb node at the level of its own replica. The sense and refresh capacitors then carry
 the charge they hold in balance, so the common-mode loops are balanced when int_clr falls and a clear of a
-running filter draws almost no current from vcm. The wake-up count covers the bias cell. After bias_en
-rises, vbp (the gate line of every OTA's PMOS tail and loads) comes down from vdd at about 0.3 V/us and
-settles 5 to 7 us later, and until then no output common mode can be held at vcm.
+running filter draws almost no current from vcm. The wake-up count covers the bias cell. vbp, the gate line
+of every PMOS tail and load, carries tens of pF. A detector in the bias cell pulls vbp and vbpc down while vbp
+is well above its level and lets go before it gets there, and the reference legs then finish at 30 and 20 uA.
+Each CMFB replica pulls its vref to ground while vbp is still high and lifts it again within about 0.2 us. In
+copies of the start-up deck at tt and ss_cold (schematic transistors with the extracted array), vbp, vbpc and
+vref were within a few millivolts of their final levels by 3.0 us, about 0.8 us before int_clr falls.
 
-In the start-up bench at tt (``signoff sim`` on e162bef, schematic transistors with
-the extracted array), en rose at 1.0 us, int_clr fell at 9.26 us and ready rose at 10.26 us. The output
-common modes were within 20 mV of vcm for good from 6.7 us, while int_clr still held them, and the release
-did not move them.
+START_UP_FIGURES
 
 .. figure:: startup_cm.png
 

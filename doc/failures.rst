@@ -174,8 +174,9 @@ Switches and amplifiers
   branches, and at ss_cold the charge transfer is not complete at the end of a phase (OTA 1 leaves 0.42 % of
   a step at 54 ns), so the lost part follows Ron(V). The input gates carry most of it, but not all: with only
   those four gates at 12/42 um the copy read -65.4 dBc, and with every gate but those four at 12/42 um
-  -70.0 dBc, so the larger gates' own charge also counts and the figure is a sum of terms from several gates. Fix: every signal gate at 12/0.15 um NMOS and 42/0.35 um PMOS,
-  which holds Ron between 116 and 453 Ohm over the same swing. In the copy, gates of 24/28 um read -70.9 dBc,
+  -70.0 dBc, so the larger gates' own charge also counts and the figure is a sum of terms from several gates. Fix tried
+  (attempt 1): every signal gate at 12/0.15 um NMOS and 42/0.35 um PMOS, which holds Ron between 116 and
+  453 Ohm over the same swing. In the copy, gates of 24/28 um read -70.9 dBc,
   of 12/42 um -72.4 dBc and of 30/35 um -73.4 dBc.
   The 30/35 um gate read -74.6, -78.0, -81.5 and -82.2 dBc at ss_cold, tt, ss_hot and ff_cold (``hd3``,
   commit 16a3d83), but its NMOS loads phi1 and phi2 enough to stretch the early lead at ss_low_passives to
@@ -184,6 +185,17 @@ Switches and amplifiers
   e1019a7), and the gate's worst switch_ron figure is 453 Ohm, at ss_cold. Both sizes cost HD3 at tt and
   ss_hot against the first gate (-91.5 and -90.6 dBc), which was not traced. The copy at tt read 3.053 mW of
   supply power with the first gate and 3.089 mW with the 30/35 um gate.
+- **HD3 at ss_cold, attempts 2 and 3, and the gate restored.** With the OTA variants and the 12/42 um gate
+  the hd3 bench read -70.6 dBc at ss_cold (``signoff sim`` on deaf0e1), but the clean-clone CI run of
+  4112c68 failed the locked row ``model_agreement`` at ff_cold: 0.1019 dB against 0.1 dB, with the
+  transistors at +0.029 dB at 300 kHz and the model at -0.073 dB. Attempt 2 kept the first gate's 6 um NMOS
+  with the 42 um PMOS and read -71.2 dBc at ss_cold, but 0.1023 dB of model error at ff_cold. The first gate
+  (6/0.15 and 14/0.35 um) read -65.4 dBc and 0.0532 dB (attempt 3, ``hd3`` at ss_cold and ``model_agree``
+  at ff_cold on 4112c68 with each gate, schematic transistors, extracted array). The wider PMOS raises the
+  transistors' gain by about 0.05 dB while the model, whose block benches leave the gates' own capacitance
+  and charge out, does not move. The first gate is restored, because the agreement row is locked and the
+  stretch row gates nothing. The stretch goal at ss_cold stays in the pending list with these figures, and
+  a model that follows the gates belongs with the model's corner tracking.
 - **Supply power, attempt 1.** One OTA cell, sized for the hardest of the three loops, drew 520 uA in each
   integrator, and the whole filter took 3.05 mW at tt against the project's own 2.2 mW (CI run of f676f00).
   Fix tried: one variant per integrator at the same finger W/L and current per finger, with output branches
