@@ -15,12 +15,12 @@ FS = 8e6
 TONE_HZ = 100e3
 TONE_COUNT = 80
 LEVEL = 0.5  # threshold of the bridges' 0 to 1 outputs
-CURRENT_FROM_S = 4e-6  # the .ic release at t = 0 settles during the first microseconds of the wake-up
+CURRENT_FROM_S = 4e-6  # the wake-up clear, while the bias starts from zero supply, is the start-up bench's
 COLUMNS = ("smp", "request", "int_clr", "ready", "cm1", "cm2", "cm3", "vcm", "vout", "vcm_current")
 
 # RECORD TIMING, SET BY benches/clear.sp
-BEFORE_START_S = 7.4e-6
-AFTER_START_S = 23.3e-6
+BEFORE_START_S = 8.3e-6
+AFTER_START_S = 24.2e-6
 
 
 def rising(time, values, threshold):

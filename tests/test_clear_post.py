@@ -13,12 +13,12 @@ from model.tones import ToneError  # noqa: E402
 
 PERIOD = 1 / clear_post.FS
 STEP = 2.5e-9
-STOP = 33.4e-6
+STOP = 34.3e-6
 VCM = 0.9
-REQUESTS = (17.5e-6, 18.25e-6)
-CLEARS = (17.76e-6, 18.51e-6)
-RELEASES = (18.01e-6, 18.76e-6)
-READY = (3.885e-6, 19.76e-6)
+REQUESTS = (18.4e-6, 19.15e-6)
+CLEARS = (18.66e-6, 19.41e-6)
+RELEASES = (18.91e-6, 19.66e-6)
+READY = (4.785e-6, 20.66e-6)
 
 
 # SYNTHETIC BENCH
@@ -26,13 +26,13 @@ def pulse(time, start, stop):
     return ((time >= start) & (time < stop)).astype(float)
 
 
-def make_waves(excursions=(0.0, 0.0, 0.0), excursion_at=18.5e-6, clear_current=0.0, gain_after=1.0):
+def make_waves(excursions=(0.0, 0.0, 0.0), excursion_at=19.4e-6, clear_current=0.0, gain_after=1.0):
     # 50 points a clock period, so every falling edge of smp lies exactly one period after the last.
     index = np.arange(int(round(STOP / STEP)))
     time = index * STEP
     smp = np.where((index - 4) % 50 < 25, 1.8, 0.0)
     request = sum(pulse(time, start, start + 0.25e-6) for start in REQUESTS) * 1.8
-    int_clr = pulse(time, 0.0, 2.885e-6) + pulse(time, CLEARS[0], RELEASES[0]) + pulse(time, CLEARS[1], RELEASES[1])
+    int_clr = pulse(time, 0.0, 3.785e-6) + pulse(time, CLEARS[0], RELEASES[0]) + pulse(time, CLEARS[1], RELEASES[1])
     ready = pulse(time, READY[0], CLEARS[0]) + pulse(time, READY[1], STOP + 1)
     vcm = np.full_like(time, VCM)
     modes = []
@@ -81,12 +81,12 @@ def test_excursion_worst_mode_in_both_orders(tmp_path, capsys):
 
 
 def test_excursion_in_first_clear_counts(tmp_path, capsys):
-    write(tmp_path, *make_waves(excursions=(0.0, -0.060, 0.0), excursion_at=17.9e-6))
+    write(tmp_path, *make_waves(excursions=(0.0, -0.060, 0.0), excursion_at=18.8e-6))
     assert figures(tmp_path, capsys)["cm_excursion_mv"] == pytest.approx(60.0, rel=1e-3)
 
 
 def test_excursion_after_ready_is_not_counted(tmp_path, capsys):
-    write(tmp_path, *make_waves(excursions=(0.0, 0.2, 0.0), excursion_at=21.5e-6))
+    write(tmp_path, *make_waves(excursions=(0.0, 0.2, 0.0), excursion_at=22.4e-6))
     assert figures(tmp_path, capsys)["cm_excursion_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
@@ -138,7 +138,7 @@ def test_single_request_fails(tmp_path):
 
 def test_short_record_fails(tmp_path):
     time, columns = make_waves()
-    keep = time < 29.5e-6
+    keep = time < 30.4e-6
     write(tmp_path, time[keep], [values[keep] for values in columns])
     with pytest.raises(ToneError):
         clear_post.main(["clear_post", str(tmp_path)])
