@@ -253,7 +253,10 @@ Each CMFB replica pulls its vref to ground while vbp is still high and lifts it 
 copies of the start-up deck at tt and ss_cold (schematic transistors with the extracted array), vbp, vbpc and
 vref were within a few millivolts of their final levels by 3.0 us, about 0.8 us before int_clr falls.
 
-START_UP_FIGURES
+In the start-up bench of the CI run of 14e5e2d (schematic transistors with the extracted array), en rose at
+1.0 us, int_clr fell at 3.76 us and ready rose at 4.76 us at every corner. The output common modes were
+within 20 mV of vcm for good from 2.33 us at tt and from 2.70 us at ss_cold, while int_clr still held them,
+and the release did not move them.
 
 .. figure:: startup_cm.png
 
@@ -293,15 +296,15 @@ poly resistor with its spacing, doubled for wells and routing. No floorplan of t
      - Source
    * - capacitor array (866 units and dummies)
      - 76 807 (461.36 x 166.48 um)
-     - drawn, ``signoff run`` of signoff/warlet_caps.toml in the CI run of f676f00
+     - drawn, ``signoff run`` of signoff/warlet_caps.toml in the CI run of 14e5e2d
    * - three OTAs (one variant each)
      - 48 519
      - estimate
    * - three CMFBs
-     - 10 943
+     - 10 957
      - estimate
    * - bias and vcmi divider
-     - 9 381
+     - 10 836
      - estimate
    * - 30 transmission gates and 42 NMOS switches
      - 2 117
@@ -309,11 +312,11 @@ poly resistor with its spacing, doubled for wells and routing. No floorplan of t
    * - clock generator
      - 179
      - estimate
-   * - sequencer (64 cells, 19 flip-flops)
-     - 726 of cells, 80 x 80 um die
-     - synthesized by ``make build`` and routed by ``seq_flow`` in the CI run of f676f00
+   * - sequencer (61 cells, 18 flip-flops)
+     - 886 of design area after placement, 80 x 80 um die
+     - synthesized by ``make build`` and routed by ``seq_flow`` in the CI run of 14e5e2d
    * - total
-     - about 149 000
+     - about 150 000
      - drawn array plus estimates
 
 The total is about 0.15 mm², above the plan's 0.1 mm². The OTAs take most of the estimate, because their
@@ -339,19 +342,20 @@ switches' bulk leakage.
    * - integrator 3
      - 540
    * - bias and vcmi divider
-     - 73
+     - 110
    * - clock generator
      - 35
    * - core
-     - 2089
+     - 2125
    * - bench ADC load and its drivers
      - 30
    * - total
-     - 2119
+     - 2156
 
-The figures are from ``signoff sim benches/datasheet.toml power_split`` at tt on commit db27b3f (schematic
-transistors with the extracted array). The total is within 2 uW of the response bench's 2.117 mW. The
-integrators differ by their OTA variants (360, 400 and 280 uA), each with its CMFB's 20 uA replica. The
+The figures are from ``signoff sim benches/datasheet.toml power_split`` at tt on commit 14e5e2d (schematic
+transistors with the extracted array). The total is within 1 uW of the response bench's 2.155 mW in the CI
+run of the same commit. The bias cell's reference legs of 30 and 20 uA bring vbp and vbpc down fast at
+wake-up. The integrators differ by their OTA variants (360, 400 and 280 uA), each with its CMFB's 20 uA replica. The
 sequencer is not in the figure, because it runs
 in Icarus during the start-up bench and has no transistor run with the core.
 
@@ -404,10 +408,10 @@ phi2, and each margin is the smaller of the two phases.
 
 .. include:: op_table.rst
 
-The level shift reads 361.9 mV over 36.2 kOhm at ss_hot as at ss_cold (``op`` on 1d001a9), because the
-kit's xhigh_po model has no temperature coefficient in ngspice. The folding sinks keep 104 to 180 mV of
-Vds - Vdsat over the four corners. The thinnest margin of any OTA device is 87.6 mV, on the tails at
-ss_cold, and the PMOS loads are the thinnest at the other corners (88.7 mV at ff_cold).
+The level shift is res_high_po, whose temperature coefficient ngspice keeps. It reads 358.4 mV over
+35.84 kOhm at ss_hot and 337.3 mV over 33.73 kOhm at ss_cold (``op`` in the CI run of 14e5e2d). The folding
+sinks keep 108 to 160 mV of Vds - Vdsat over the four corners, and the thinnest margin of any OTA device is
+84.8 mV, at ss_cold (row ``sat_margin``).
 
 Plots
 -----

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, and the findings below were fixed in it. A second
 reading of the plan added R2-1 and R2-2. Work on the first circuits changed the plan in three places
 (P-1 to P-3), and each change is entered here with the case that forced it. A review of the first landed
-design added R3-1 to R3-5. No limit of the specification was eased by any fix.
+design added R3-1 to R3-5, and a review of the finished specification R4-1 to R4-6. No limit of the
+specification was eased by any fix.
 
 The failing cases of DR-1 to DR-10 are the plan reviewers' hand calculations. Our own figures come from
 ngspice on the schematic netlists, except those called the branch table's, which model/coefficients.py
@@ -228,22 +229,80 @@ commit before the fix, as each entry says.
        about 1.2 mA from vcm. When int_clr fell at 3.26 us all three output common modes fell to 0 V, rose to
        1.09 V and settled at 8.1 us (CI run of 2beaada).
      - serious
-     - The cause is vbp, which the bias cell brings down from vdd in 5 to 7 us after bias_en (see the design
-       failures). Each CMFB now ties cmfb to its replica level while int_clr is high, so the sense and
-       refresh capacitors hold their balanced charge, and the sequencer holds int_clr for 64 cycles, past the
-       bias settling. The common modes settle under the clamps at 6.70 us (tt, ff_cold), 6.83 us (ss_hot)
-       and 7.83 us (ss_cold) and move by at most 3.7 mV at the release (``startup`` on e162bef). Two clears
-       of the running filter keep every output common mode within 14.3, 18.9, 20.6 and 23.3 mV of vcm at tt,
-       ss_hot, ss_cold and ff_cold, draw at most 0.55, 8.6, 10.7 and 9.8 uA from vcm, which is the current
-       that the replica's few millivolts of common-mode error leave in the clamps, and change the tone's gain
-       by under 0.001 dB (``clear`` on cc9202f). Start-up within 4 us needs a faster vbp and stays in the
-       pending list.
-     - ``startup`` (rows ``startup`` and ``startup_fast``) and ``clear`` (rows ``clear_cm_excursion``,
-       ``clear_vcm_current`` and ``clear_gain``) at every corner.
+     - The cause was vbp, which the bias cell's 10 uA leg brought down from vdd 5 to 7 us after bias_en. Until
+       then the PMOS tails and loads were nearly off while the vbn part of every sink was on, each CMFB
+       replica held vref near ground and the refresh dragged cmfb there too. The bias cell now has a boost on
+       vbp and vbpc that a detector on vbp lets go before vbp reaches its level, and reference legs of 30 and
+       20 uA at their former current densities. Each CMFB ties cmfb to its replica's vref while int_clr is
+       high, so its sense and refresh capacitors hold their balanced charge, and the replica's diode takes
+       three of its four sink fingers, so vref recovers within about 0.2 us. The sequencer holds int_clr for
+       20 cycles after bias_en (design failures, "Common modes thrown to ground" and "Start-up within 4 us").
+       In the CI run of 14e5e2d the common modes settle at 2.33, 2.58, 2.70 and 2.20 us at tt, ss_hot, ss_cold
+       and ff_cold and ready rises at 4.76 us. Two clears of the running filter keep every output common mode
+       within 14.3, 14.3, 19.0 and 20.5 mV of vcm, draw at most 0.25, 3.4, 4.3 and 3.7 uA from vcm and change
+       the tone's gain by at most 0.002 dB.
+     - ``startup`` (rows ``startup``, ``startup_fast`` and ``ready_time``) and ``clear`` (rows
+       ``clear_cm_excursion``, ``clear_vcm_current`` and ``clear_gain``) at every corner. The datasheet's
+       start-up plot shows the common modes of the CI run's start-up bench at tt.
+   * - R4-2
+     - Drawing the array nearly tripled the step residual at ss_hot (OTA 1: 0.28 % on the schematic array,
+       0.78 % extracted). The extraction adds 0.25 to 0.33 pF on each integrating capacitor's summing-node
+       plate and 0.39 to 0.58 pF on each output plate.
+     - moderate
+     - Each OTA is now sized for its own loop (R4-3). Summing-node tracks cut short at their last unit took
+       28 % of the wiring off integrator 1's summing nodes but failed the ratio row (0.21 % against 0.05 %),
+       because a full-height top couples equally to the p and n bottoms it crosses, and removing the vss strip
+       between the halves' tops only moved its load onto the other half. Neither change was kept (design
+       failures, "Summing-node tracks cut short, again"). The step residuals stay in the pending list with
+       the figures of this design. In the CI run of 14e5e2d the residuals read 1.42, 1.06 and 1.11 % at tt and
+       3.73, 2.80 and 3.40 % at ss_hot, with beta times GBW in the integrating phase of 18.5, 20.5 and 22.7 MHz
+       at tt and 16.1, 18.0 and 20.0 MHz at ss_hot, against the plan's 27.5 MHz, and 227 to 389 fF of extracted
+       wiring on the summing nodes and 353 to 668 fF on the outputs.
+     - ``settling`` at every corner prints each loop's beta times GBW in both phases beside its residual, and
+       each integrator's extracted wiring load on its summing nodes and outputs (rows ``settle_ota1`` to
+       ``settle_ota3``, pending). ``caps_ratio`` holds the array's ratios.
+   * - R4-3
+     - Supply power read 3.05 mW against 3.2 mW at tt, with one OTA cell sized for the hardest loop.
+     - moderate
+     - One OTA variant per integrator (``warlet_ota1`` to ``warlet_ota3``), all at the former finger W/L and
+       current per finger, so one CMFB replica serves every variant. Tails of 200, 220 and 160 uA and output
+       branches of 80, 90 and 60 uA, each split chosen by the step residual at a fixed supply current (design
+       failures, "Supply power"). The vcmi divider runs at 10 uA. The filter draws 2.155 mW at tt and every locked row holds at every corner
+       in the CI run of 14e5e2d. The margins lost are recorded in the design failures: offset sigma 3.61 mV
+       against 2.10 mV before, HD3 at tt -79.9 against -91.5 dBc, and the step residuals.
+     - ``response`` at tt (project row ``power_budget``, 2.2 mW) and every locked row at every corner. The
+       ``op`` bench prints each device's drain current, the pair's gm/Id, each device's Vds minus Vdsat and
+       beta times GBW in both phases, with the project row ``sat_margin`` (thinnest margin >= 0) at every
+       corner, and writes the datasheet's operating-point tables for tt and ss_cold.
+   * - R4-4
+     - HD3 read -68.3 dBc at ss_cold against -90.6 at ss_hot and -91.5 at tt, under the -70 dBc stretch goal.
+     - moderate
+     - Copies of the hd3 deck at ss_cold, one candidate changed at a time, found the cause in the signal
+       gates' Ron over the swing (234 Ohm to 1.22 kOhm at ss, -40 C, 1.7 V) together with the incomplete
+       charge transfer at the end of a phase. Wider gates met the stretch goal (-70.6 dBc with a 12/42 um
+       gate and the OTA variants), but the wider PMOS moved the transistors' gain 0.05 dB above the model
+       and failed the locked ``model_agreement`` row at ff_cold (0.102 dB). The first gate is kept, and the
+       stretch goal at ss_cold stays in the pending list after three recorded attempts (design failures,
+       "HD3 at ss_cold"). The CI run of 14e5e2d reads -79.9, -77.0, -65.4 and -78.8 dBc at tt, ss_hot, ss_cold
+       and ff_cold, and the model's agreement at most 0.053 dB.
+     - ``hd3`` at every corner (rows ``hd3`` and ``hd3_stretch``), ``model_agree`` at every corner.
+   * - R4-5
+     - The level shift RN and the vcmi divider were res_xhigh_po, whose ngspice model has no temperature
+       coefficient, and whose body term gave a false operating point that the start-up bench held off with
+       .ic lines.
+     - moderate
+     - Both are res_high_po_0p35, which reads 30.63, 31.51 and 32.54 kOhm at -40, 27 and 85 C alone at tt.
+       The start-up and whole-filter benches carry no .ic for the divider and no node shunts. In the CI run of
+       14e5e2d the level shift reads 33.73 kOhm at ss_cold and 35.84 kOhm at ss_hot (31.51 at tt, 27.03 at
+       ff_cold), and the folding sinks keep at least 108 mV of Vds minus Vdsat at every corner.
+     - ``op`` at every corner prints the level shift, the element's resistance and each sink's Vds minus
+       Vdsat, so -40 C (ss_cold, ff_cold) and 85 C (ss_hot) are covered. ``startup`` starts from zero supply
+       at every corner without the .ic.
    * - R4-6
      - The start-up row read 8.07 us while ready rose at 11.26 us.
      - minor
-     - ready rises 8 cycles after int_clr falls, at 10.26 us at every corner, after the common
-       modes have settled. The start-up bench prints ready_us beside settle_us, both counted from the start
-       of the supply ramp.
-     - ``startup`` (row ``ready_time``, 6 us, in the pending list), ``seq_bench`` and ``seq_flow``.
+     - The sequencer's wait after a clear is 8 cycles, and its wake-up 20 cycles, after the start-up of
+       R4-1. The start-up bench prints ready_us beside settle_us, both counted from the start of the supply
+       ramp. In the CI run of 14e5e2d ready rises at 4.76 us at every corner, after the common modes have
+       settled (2.20 to 2.70 us).
+     - ``startup`` (row ``ready_time``, 6 us), ``seq_bench`` and ``seq_flow``.

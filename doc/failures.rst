@@ -196,6 +196,14 @@ Switches and amplifiers
   and charge out, does not move. The first gate is restored, because the agreement row is locked and the
   stretch row gates nothing. The stretch goal at ss_cold stays in the pending list with these figures, and
   a model that follows the gates belongs with the model's corner tracking.
+- **Margins traded for the power budget.** Between the CI runs of f676f00 and 14e5e2d the supply power at
+  tt fell from 3.05 to 2.155 mW, and these margins were lost on the way, every locked row still being met:
+  the offset sigma rose from 2.10 to 3.61 mV against 4 mV, HD3 went from -91.5 to -79.9 dBc at tt and from
+  -90.6 to -77.0 dBc at ss_hot, the ripple at ss_cold from 0.118 to 0.147 dB, and the step residual of
+  OTA 1 from 0.159 to 1.42 % at tt. The rise of the offset sigma was not traced to its cause. The OTA
+  variants (2.20 mV with them alone, ``signoff sim offset`` on 1d001a9) account for little of it, so the
+  CMFB's clear tie, the replica's new split and the bias cell's wake-up boost, which came later, are the
+  first candidates.
 - **Supply power, attempt 1.** One OTA cell, sized for the hardest of the three loops, drew 520 uA in each
   integrator, and the whole filter took 3.05 mW at tt against the project's own 2.2 mW (CI run of f676f00).
   Fix tried: one variant per integrator at the same finger W/L and current per finger, with output branches
@@ -506,3 +514,12 @@ transistors with the extracted array, and the clock timing from the clock genera
   the 30 minutes. The clean clone of 8baa325, before the shorter offset runs, took 1686 s; on the same decks
   its other benches took 16 % longer than in the run of f676f00, which is how much the machine varied
   between the two runs.
+- **Attempt 3, the clear bench.** The clean-clone CI run of 4112c68 took about 2050 s, over the 30 minutes:
+  the spec check 1757 s and the faults check 232 s. The new clear bench took 2626 s of the 8586 s that all
+  bench runs took together, and 1067 s at ff_cold alone. signoff starts the benches of the locked rows
+  first, so the clear runs started 660 s into the spec check and the one at ff_cold ended it. The deck
+  started from a biased operating point with the outputs held by .ic. Over its first 6 us at ff_cold it
+  needed 162 417 Newton iterations for 10 713 time points, against 44 008 for 7 541 with the supplies
+  ramped from zero as in the start-up bench (copies of the CI run's deck). The next CI run, on 46fb1cb with
+  the record cut to 33.4 us, was stopped once the clear run at ff_cold had used 24 minutes of CPU. The
+  clear bench now starts from zero supply, and its record is 34.3 us.

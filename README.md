@@ -30,50 +30,56 @@ clock generator and bias, with the capacitor array drawn and extracted (`parasit
 estimated for each wire from the array's edge to its switches. Model figures come from the charge model
 (`model/charge.py`) with its parameters from block benches at the same corner in the same run, and
 sequencer figures from its RTL, its synthesized gates and its routed layout. All figures are from the
-`signoff run` that `.ci/run` made on a clean clone of commit f676f00 on 2026-12-24. It ended SIGNOFF OPEN
-for the filter and SIGNOFF PASS for the array, and `.ci/run` took 1503 s of wall time on 8 cores, within the
-30 minutes that CI aims at (see below).
+`signoff run` that `.ci/run` made on a clean clone of commit 14e5e2d on 2026-12-25. It ended SIGNOFF OPEN
+for the filter and SIGNOFF PASS for the array, and `.ci/run` took 1109 s of wall time on 8 cores (spec check
+862 s, faults check 216 s).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain at 100 kHz (dB) | +-0.3 at tt, +-0.5 | -0.046 | -0.058 | -0.061 | -0.033 |
-| ripple, 20 to 400 kHz (dB), extracted array | <= 0.3 | 0.101 | 0.106 | 0.118 | 0.103 |
-| attenuation at 1.4 MHz (dB) | >= 32 (38 stretch) | 46.6 | 46.9 | 46.7 | 46.5 |
-| attenuation at 2.5 MHz (dB) | >= 32 (38 stretch) | 41.1 | 40.8 | 41.0 | 41.3 |
-| HD3, 100 kHz, 1 Vpp (dBc) | <= -60 (-70 stretch) | -91.5 | -90.6 | -68.3 | -79.9 |
-| supply power (mW) | <= 3.2 at tt | 3.05 | | | |
-| in-band noise estimate (uVrms) | <= 120 at tt and ss_hot | 96.5 | 105.9 | | |
-| output offset sigma, 25 samples (mV) | <= 4 at tt | 2.10 | | | |
-| gain sigma at 300 kHz, model, 30 samples (dB) | <= 0.08 at tt | 0.0018 | | | |
-| model minus transistors at 300 kHz (dB) | <= 0.1 | 0.041 | 0.026 | 0.010 | 0.052 |
-| phase margin OTA 1, 2, 3 (deg) | >= 60 | 91.2, 77.2, 91.4 | 94.8, 77.0, 95.0 | 99.1, 78.7, 100.9 | 88.8, 77.0, 89.2 |
-| CM phase margin OTA 1, 2, 3 (deg) | >= 45 | 88.1, 80.8, 87.6 | 88.2, 80.5, 88.1 | 88.2, 80.8, 88.9 | 87.7, 81.1, 87.2 |
-| start-up with the sequencer (us) | <= 10 | 8.07 | 8.08 | 8.70 | 8.20 |
-| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
-| sequencer setup and hold slack, slow and fast corners (ns) | >= 0 | 90.74, 0.278 | | | |
-| sequencer route violations | 0 | 0 | | | |
-| tone gain after start-up (dB) | +-0.5 | -0.043 | -0.061 | -0.069 | -0.033 |
-| OTA 1 offset gain, transistors over model | 0.9 to 1.1 at tt | 1.004 | | | |
-| worst Ron, signal gate / summing-node switch (Ohm) | <= 1500 / 1000 | 551 / 447 | 825 / 709 | 1254 / 483 | 362 / 282 |
-| step residual at 54 ns, OTA 1, 2, 3 (%) | <= 0.05 | 0.159, 0.233, 0.0086 | 0.780, 0.923, 0.129 | 0.418, 0.398, 0.113 | 0.014, 0.031, 0.0005 |
+| gain at 100 kHz (dB) | +-0.3 at tt, +-0.5 | -0.053 | -0.091 | -0.074 | -0.037 |
+| ripple, 20 to 400 kHz (dB), extracted array | <= 0.3 | 0.107 | 0.115 | 0.147 | 0.100 |
+| attenuation at 1.4 MHz (dB) | >= 32 (38 stretch) | 46.8 | 47.5 | 47.0 | 46.6 |
+| attenuation at 2.5 MHz (dB) | >= 32 (38 stretch) | 40.8 | 40.7 | 40.8 | 41.0 |
+| HD3, 100 kHz, 1 Vpp (dBc) | <= -60 (-70 stretch) | -79.9 | -77.0 | -65.4 | -78.8 |
+| supply power (mW) | <= 3.2 at tt (2.2 project) | 2.155 |  |  |  |
+| in-band noise estimate (uVrms) | <= 120 at tt and ss_hot | 98.0 | 106.6 |  |  |
+| output offset sigma, 25 samples (mV) | <= 4 at tt | 3.61 |  |  |  |
+| gain sigma at 300 kHz, model, 30 samples (dB) | <= 0.08 at tt | 0.0019 |  |  |  |
+| model minus transistors at 300 kHz (dB) | <= 0.1 | 0.039 | 0.001 | 0.006 | 0.053 |
+| phase margin OTA 1, 2, 3 (deg) | >= 60 | 90.7, 80.2, 90.4 | 93.4, 79.8, 92.4 | 96.8, 81.2, 95.9 | 89.1, 80.4, 89.2 |
+| CM phase margin OTA 1, 2, 3 (deg) | >= 45 | 87.8, 81.0, 87.7 | 88.2, 80.9, 88.4 | 88.1, 81.0, 88.8 | 87.2, 81.1, 87.0 |
+| start-up with the sequencer (us) | <= 10 (4 project) | 2.33 | 2.58 | 2.70 | 2.20 |
+| ready after start-up (us) | <= 6 | 4.76 | 4.76 | 4.76 | 4.76 |
+| sequencer testbench failures, unknown outputs after reset | 0, 0 | 0, 0 |  |  |  |
+| sequencer setup and hold slack, slow and fast corners (ns) | >= 0 | 90.78, 0.274 |  |  |  |
+| sequencer route violations | 0 | 0 |  |  |  |
+| tone gain after start-up (dB) | +-0.5 | -0.048 | -0.086 | -0.085 | -0.033 |
+| clear: CM excursion until ready (mV) | <= 50 | 14.3 | 14.3 | 19.0 | 20.5 |
+| clear: current from vcm during int_clr (uA) | <= 20 | 0.25 | 3.43 | 4.32 | 3.74 |
+| clear: tone gain after against before (dB) | +-0.1 | -0.0010 | -0.0014 | -0.0018 | -0.0008 |
+| OTA 1 offset gain, transistors over model | 0.9 to 1.1 at tt | 1.004 |  |  |  |
+| worst Ron, signal gate / summing-node switch (Ohm) | <= 1500 / 1000 | 551, 447 | 825, 709 | 1254, 483 | 362, 282 |
+| thinnest Vds - Vdsat of any OTA device (mV) | >= 0 | 109.8 | 127.6 | 84.8 | 91.2 |
+| step residual at 54 ns, OTA 1, 2, 3 (%) | <= 0.05 | 1.42, 1.06, 1.11 | 3.73, 2.80, 3.40 | 2.22, 1.45, 2.17 | 0.350, 0.253, 0.227 |
 
-The last four rows and the OTA 2 hold-phase margins (the same figures as OTA 2 above) are the project's own.
-The noise row is an estimate from .noise runs of each OTA in its phase networks with the kT/C of every
+The supply power row also carries the project's 2.2 mW budget, and the rows from the tone gain after start-up
+down, the 4 us start-up and the OTA 2 hold-phase margins (the same figures as OTA 2 above) are the project's
+own. The noise row is an estimate from .noise runs of each OTA in its phase networks with the kT/C of every
 switched branch, and says so, because ngspice has no periodic noise analysis. The sequencer's slacks are the
 worst over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The
 start-up bench runs the sequencer's RTL in Icarus through ngspice's d_cosim, with en rising at 1 us once the
-supply is up. The sequencer holds int_clr for 64 cycles after bias_en rises, which covers the bias cell's
-settling, and raises ready 8 cycles after int_clr falls (in the CI run of f676f00 they were 16 and 64, and ready
-rose at 11.26 us at every corner). The clear bench sends two clear requests through the same RTL while a tone
-runs through the settled filter. The step residual misses its target at every
-corner but ff_cold, after three recorded attempts, while every response row holds. The HD3 stretch goal is
-missed at ss_cold. `signoff/pending` lists these open rows with their reasons.
+supply is up. The sequencer holds int_clr for 20 cycles after bias_en rises and raises ready 8 cycles after
+int_clr falls. The clear bench starts the same way and then sends two clear requests through the RTL while a
+100 kHz tone runs, the second while the wait after the first is still running.
 
-The model's long records (`make spectra` on d6cc1e3 and `make yield` on 5f65b47, outside CI) are in
-`doc/model_runs.rst`. The model's in-band noise reads 93.8 uVrms at tt and 99.1 uVrms at ss_hot, against the
-noise bench's transistor estimate of 96.5 and 105.9, and every one of 2000 capacitor-mismatch samples of the
-model meets ripple, attenuation and gain. The datasheet is
-`doc/datasheet.rst`.
+Each OTA now has a variant of its own, sized for its loop, and the filter draws 2.155 mW at tt against
+3.05 mW before. The price is settling and margin elsewhere: the step residuals at 54 ns (pending, as before)
+grew about tenfold, HD3 at tt fell from -91.5 to -79.9 dBc, and the offset sigma rose from 2.10 to 3.61 mV
+against its 4 mV limit (CI runs of f676f00 and 14e5e2d). The HD3 stretch goal is missed at ss_cold after
+three recorded attempts. `signoff/pending` lists these open rows with their reasons.
+
+The model's long records (`make spectra` on d6cc1e3 and `make yield` on 5f65b47, outside CI, on the design
+before the OTA variants) are in `doc/model_runs.rst`. The datasheet is `doc/datasheet.rst`.
 
 ### Capacitor array
 
@@ -95,10 +101,10 @@ passed DRC, LVS and extraction in the same CI run.
 |---|---|---|
 | CMFB sense capacitors joined to vcm | `tests/faults/cmfb_sense_on_vcm.patch` | row `pm_cm_ota1`: the common-mode loop is open on phi1 and prints a zero margin |
 | one C2' unit on the other half's top plate | `tests/faults/c2p_unit_on_wrong_top.patch` | LVS of the drawn array |
-| every OTA's NMOS cascode gates on vbn instead of vbnc | `tests/faults/ota_cascode_gate_on_vbn.patch` | row `gain_sigma`: the OTA gain falls to 12 to 60 and varies with mismatch, and the model's gain sigma at 300 kHz reads 1.26 dB |
-| int_clr released on the edge where bias_en rises | `tests/faults/seq_int_clr_early.patch` | row `seq_bench`: 28352 failures |
+| every OTA's NMOS cascode gates on vbn instead of vbnc | `tests/faults/ota_cascode_gate_on_vbn.patch` | row `gain_sigma`: the OTA gain falls to 12 to 60 and varies with mismatch, and the model's gain sigma at 300 kHz reads 0.55 dB |
+| int_clr released on the edge where bias_en rises | `tests/faults/seq_int_clr_early.patch` | row `seq_bench`: 33132 failures |
 
-All four were caught in the CI run of f676f00.
+All four were caught in the CI run of 14e5e2d.
 
 ### Crossings
 
@@ -110,28 +116,25 @@ stands in `signoff/pending`. The full table is in `doc/crossings.rst`.
 
 ### Run time of the benches
 
-Wall time of each bench in the CI run of f676f00, with eight runs sharing the machine.
+Wall time of each bench in the CI run of 14e5e2d, with eight runs sharing the machine.
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| response | 540 s | 468 s | 507 s | 724 s |
-| hd3 | 337 s | 281 s | 248 s | 351 s |
-| startup | 198 s | 179 s | 201 s | 262 s |
-| model_agree | 159 s | 171 s | 167 s | 273 s |
-| settling | 55 s | 44 s | 46 s | 79 s |
-| stability | 44 s | 49 s | 38 s | 70 s |
-| noise | 49 s | 40 s | | |
+| response | 279 s | 280 s | 279 s | 406 s |
+| hd3 | 155 s | 153 s | 162 s | 207 s |
+| clear | 178 s | 174 s | 187 s | 252 s |
+| startup | 118 s | 118 s | 126 s | 164 s |
+| model_agree | 145 s | 141 s | 139 s | 186 s |
+| settling | 40 s | 38 s | 41 s | 51 s |
+| stability | 37 s | 34 s | 39 s | 48 s |
+| op | 24 s | 25 s | 26 s | 39 s |
+| noise | 39 s | 31 s | | |
 
-The offset bench runs 25 samples at tt (about 73 s each) and model_mc 30 (about 23 s each). The spec check
-took 1109 s, about the sum of all bench runs (8360 s) over eight cores, and the faults check 356 s, most of
-it the 30 samples of model_mc under the cascode fault, which signoff runs on two cores. Three causes of the
-earlier 1924 s (CI run of 3e97fe1) were found and removed, each recorded under CI wall time in
-`doc/failures.rst`: any XSPICE instance made ngspice lower its truncation tolerance from 7 to 1 in the
-start-up deck; the kit's 0.15 um NMOS with fingers of 0.7 um or more needed about twice the Newton iterations
-at ff, -40 C, which the clock generator's drivers now avoid with 0.5 um fingers; and the settling run that
-three benches start from kept every node. The CI run of 8baa325, whose offset runs were 2 us longer, took
-1686 s: its offset runs took 2809 s against 1818 s here, and its other bench runs 7557 s against 6541 s for
-the same decks, which is how much this machine varied between the two runs.
+The offset bench runs 25 samples at tt (1029 s in all) and model_mc 30 (562 s in all). All bench runs took
+6133 s together, and the spec check 862 s. The clear bench first started from a biased operating point and
+needed 2.6 times the Newton iterations per time point at ff_cold, which put the CI run of 4112c68 over the
+30 minutes. It now starts from zero supply, as the start-up bench does (design failures, CI wall time).
+A run on two cores was not made.
 
 ## Use
 
