@@ -6,21 +6,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells"))
 from ladder import HALVES, cap_nets, output_nets, sum_net  # noqa: E402
+from networks import ARRAY, joined_lines  # noqa: E402
 from spicerun import BenchError  # noqa: E402
-
-ARRAY = "warlet_caps"
 
 
 def array_body(text):
     """The lines of the warlet_caps subcircuit, continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
     body, inside = [], False
-    for line in joined:
+    for line in joined_lines(text):
         words = line.lower().split()
         if words[:2] == [".subckt", ARRAY]:
             if inside or body:

@@ -17,19 +17,24 @@ HELD_NETS = ("vcmi", "vcm", "other_out", "0")
 GROUNDS = ("vss",)
 
 
-def array_ports(netlist):
-    """Port names of the capacitor array, in the order of its .subckt line in the netlist under test."""
-    try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist under test: {error}") from None
+def joined_lines(text):
+    """The lines of a netlist with every continuation line joined to the line it continues."""
     joined = []
     for line in text.splitlines():
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:]
         else:
             joined.append(line)
-    found = [line.split() for line in joined if [word.lower() for word in line.split()[:2]] == [".subckt", ARRAY]]
+    return joined
+
+
+def array_ports(netlist):
+    """Port names of the capacitor array, in the order of its .subckt line in the netlist under test."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist under test: {error}") from None
+    found = [line.split() for line in joined_lines(text) if [word.lower() for word in line.split()[:2]] == [".subckt", ARRAY]]
     if len(found) != 1:
         raise BenchError(f"{netlist}: expected one .subckt {ARRAY}, found {len(found)}")
     ports = []
