@@ -24,16 +24,16 @@ XML nl vbn vss vss sky130_fd_pr__nfet_01v8 w=18 l=3 nf=6 ad=2.61 as=3.48 pd=19.7
 
 * WAKE-UP BOOST ON VBP
 * vbp carries the gates of every PMOS source, tens of pF, which the 10 uA leg alone brings down from vdd in about
-* 4 us. While the detector sees vbp well above its level, the boost pulls it down, and it lets go about 60 mV
-* above the final level, which the reference leg then reaches alone. In shutdown the detector is held high, so
+* 4 us. While the detector sees vbp well above its level, the boost pulls it down, and it lets go before vbp
+* reaches its level, which the reference legs then reach alone. In shutdown the detector is held high, so
 * no boost current flows with en low.
 XMDT det vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one finger of XMP, 2.5 uA at the settled vbp
 XMDS det vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 1 uA, sets the release point under the detector's 2.5 uA
 XMDH det en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the detector high in shutdown
 XMBP boost det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum inverter
 XMBN boost det vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum inverter
-XMBST vbp boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 50 uA, slow enough for the detector to let go in time
-XMBSTC vbpc boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 14 uA, brings vbpc down with vbp
+XMBST vbp boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak enough for the detector to let go in time
+XMBSTC vbpc boost vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weaker still, brings vbpc down with vbp
 
 * SHUTDOWN CLAMPS
 XMOFFN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; pulls only a gate node
