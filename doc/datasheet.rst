@@ -33,8 +33,9 @@ Each integrator holds one PMOS-input folded-cascode OTA with a switched-capacito
 switches at its summing nodes (which sit at vcmi, about 0.45 V) and transmission gates at vcm and on the
 signals. The clock generator makes two non-overlapping phases, each with an early copy that opens the
 summing-node switches first, so charge injection does not depend on the signal. The integrators integrate
-on phi2 and hold on phi1. The output is valid at the falling edge of smp (phi1), when the ADC's capacitor
-opens.
+on phi2 and hold on phi1. The output is valid up to the falling edge of smp (phi1) and not after it,
+because the filter's own phi1 switches open on that edge. The ADC's sampling switch must therefore be gated by
+smp itself, with no buffer of its own, so that it opens on that edge.
 
 Ladder
 ~~~~~~
@@ -195,10 +196,10 @@ Pins
      - 1 Vpp differential full scale at vcm, from a 1 kOhm per side mixer output
    * - outp, outn
      - output
-     - valid at the falling edge of smp
+     - valid up to the falling edge of smp, where the ADC's switch must open
    * - smp
      - output
-     - ADC sampling phase (phi1)
+     - ADC sampling phase (phi1), gates the ADC's switch directly
    * - ready
      - output
      - high once the filter has settled after wake-up or a clear
@@ -269,8 +270,13 @@ Every row of the specification and every row the project adds is listed below wi
 figure over the corners where it was taken and the figure at tt. Transistor figures come from the schematic
 netlists of the OTAs, CMFBs, switches, clock generator and bias with the capacitor array drawn and
 extracted, and 10 fF estimated for each wire from the array's edge. Model figures come from the charge model
-with its parameters from block benches at the same corner, in the same run. The table is generated from the
-run that its first line names.
+with its parameters from block benches at the same corner, in the same run. The ADC load is 2 pF a side
+behind one transmission gate a side of the filter's signal-gate size (6/0.15 um NMOS and 14/0.35 um PMOS,
+lvt), gated by smp and its complement and reset to vcm in phi2. HD3 and every other output figure are read
+on outp and outn 0.5 ns before smp falls, with that load connected, so the charge that the ADC's gate leaves
+on its own capacitors when it opens is not in them. No bench runs an ADC switch that opens after smp's
+falling edge or one wider than the filter's own. The table is generated from the run that its first line
+names.
 
 .. include:: datasheet_table.rst
 

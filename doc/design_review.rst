@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, and the findings below were fixed in it. A second
 reading of the plan added R2-1 and R2-2. Work on the first circuits changed the plan in three places
 (P-1 to P-3), and each change is entered here with the case that forced it. A review of the first landed
-design added R3-1 to R3-5, and a review of the finished specification R4-1 to R4-6. No limit of the
-specification was eased by any fix.
+design added R3-1 to R3-5, and a review of the finished specification R4-1 to R4-6. D-1 is a
+correction to the datasheet. No limit of the specification was eased by any fix.
 
 The failing cases of DR-1 to DR-10 are the plan reviewers' hand calculations. Our own figures come from
 ngspice on the schematic netlists, except those called the branch table's, which model/coefficients.py
@@ -306,3 +306,8 @@ commit before the fix, as each entry says.
        ramp. In the CI run of 14e5e2d ready rises at 4.76 us at every corner, after the common modes have
        settled (2.20 to 2.70 us).
      - ``startup`` (row ``ready_time``, 6 us), ``seq_bench`` and ``seq_flow``.
+   * - D-1
+     - The datasheet called the output valid at smp's falling edge, where the filter's phi1 switches open.
+     - note
+     - Valid up to that edge, and smp gates the ADC's switch directly.
+     - None, a change to the datasheet alone.

@@ -27,7 +27,8 @@ too long for the transistors.
 
 Every transistor figure below comes from transistor-level schematic netlists of the OTAs, CMFBs, switches,
 clock generator and bias, with the capacitor array drawn and extracted (`parasitics = "c"`) and 10 fF
-estimated for each wire from the array's edge to its switches. Model figures come from the charge model
+estimated for each wire from the array's edge to its switches, and the ADC load that the datasheet's
+electrical characteristics name. Model figures come from the charge model
 (`model/charge.py`) with its parameters from block benches at the same corner in the same run, and
 sequencer figures from its RTL, its synthesized gates and its routed layout. All figures are from the
 `signoff run` that `.ci/run` made on a clean clone of commit 14e5e2d on 2026-12-25. It ended SIGNOFF OPEN
