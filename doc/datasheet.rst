@@ -272,11 +272,11 @@ netlists of the OTAs, CMFBs, switches, clock generator and bias with the capacit
 extracted, and 10 fF estimated for each wire from the array's edge. Model figures come from the charge model
 with its parameters from block benches at the same corner, in the same run. The ADC load is 2 pF a side
 behind one transmission gate a side of the filter's signal-gate size (6/0.15 um NMOS and 14/0.35 um PMOS,
-lvt), gated by smp and its complement and reset to vcm in phi2. HD3 and every other output figure are read
-on outp and outn 0.5 ns before smp falls, with that load connected, so the charge that the ADC's gate leaves
-on its own capacitors when it opens is not in them. No bench runs an ADC switch that opens after smp's
-falling edge or one wider than the filter's own. The table is generated from the run that its first line
-names.
+lvt), gated by smp and its complement and reset to vcm in phi2. HD3, the response rows, the offset and the
+model agreement are read on outp and outn 0.5 ns before smp falls, with that load connected, so the charge
+that the ADC's gate leaves on its own capacitors when it opens is not in them. No bench runs an ADC switch
+that opens after smp's falling edge or one wider than the filter's own. The table is generated from the run
+that its first line names.
 
 .. include:: datasheet_table.rst
 
